@@ -1,0 +1,70 @@
+* dc_track: the whole modulator tracks a DC input (rows function_tt, function, idd_active)
+*
+* The macro (analog core on transistors, wake-up sequencer through d_cosim) starts in power-down with EN
+* low; EN rises at 10 us. From READY, 512 cycles of DOUT are counted, each sampled half a clock period
+* after the cycle's rising CLK edge (inside DOUT's valid window). y = +1 for DOUT high, -1 for low.
+*   track_error = |mean(y) - xdc|      (xdc in full-scale units, full scale = +-1.2 V differential)
+*   idd_ua      = mean VDD current over those 512 whole cycles
+* Sources: input 1 kohm a side, references 200 ohm with no capacitor, CLK 1 kohm with 5 ns edges.
+* Loads: DOUT and READY each drive 20 fF and a kit inverter on a separate bench supply.
+.param xdc=0
+.param tclk=3.90625u
+.param ncount=512
+
+VDD vdd 0 {vdd}
+VDDL vddl 0 {vdd}
+VINP inp_s 0 {0.9 + 0.6*xdc}
+VINN inn_s 0 {0.9 - 0.6*xdc}
+RINP inp_s inp 1k
+RINN inn_s inn 1k
+VRP vrefp_s 0 1.5
+VRN vrefn_s 0 0.3
+RRP vrefp_s vrefp 200
+RRN vrefn_s vrefn 200
+VCLK clk_s 0 pulse(0 {vdd} {tclk/2} 5n 5n {tclk/2-5n} {tclk})
+RCLK clk_s clk 1k
+VRSTN rstn 0 {vdd}
+VEN en_s 0 pwl(0 0 10u 0 10.005u {vdd})
+REN en_s en 1k
+XM vdd 0 inp inn vrefp vrefn clk rstn en dout ready pulsdm_macro
+CLD dout 0 20f
+CLR ready 0 20f
+XLD dout 0 0 vddl vddl dout_l sky130_fd_sc_hd__inv_1
+XLR ready 0 0 vddl vddl ready_l sky130_fd_sc_hd__inv_1
+Vxdc xdcn 0 {xdc}
+.include $ROOT/benches/pulsdm_macro.spice
+
+.options method=gear
+.save v(dout) v(ready) i(vdd) v(xdcn)
+.tran 20n {60u + (ncount+2)*tclk}
+
+.control
+set num_threads=1
+run
+meas tran xdcv find v(xdcn) at=1u
+meas tran tready when v(ready)=0.9 rise=1
+let tclkv = 3.90625e-6
+let t0 = tready + 0.5*tclkv
+let k = 0
+let ones = 0
+let tk = 0
+while k < 512
+  let tk = t0 + k*tclkv
+  meas tran dk find v(dout) at=$&tk
+  if dk > 0.9
+    let ones = ones + 1
+  end
+  let k = k + 1
+end
+let meany = (2*ones - 512)/512
+let track_error = abs(meany - xdcv)
+let t1 = tready + 512*tclkv
+meas tran iavg avg i(vdd) from=$&tready to=$&t1
+let idd_ua = -iavg*1e6
+echo "ones = $&ones"
+echo "mean_y = $&meany"
+echo "wake_to_ready_us = $&tready"
+echo "track_error = $&track_error"
+echo "idd_ua = $&idd_ua"
+.endc
+.end

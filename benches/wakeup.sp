@@ -1,0 +1,76 @@
+* wakeup: wake-up from EN to READY (rows wakeup, wakeup_bias; design review DR-8)
+*
+* The macro sits in power-down (EN low) with VDD up and CLK running; EN rises at 20 us.
+*   wake_us        = time from EN crossing VDD/2 to READY crossing VDD/2 (synchroniser + N counted cycles)
+*   bias_error_pct = |I(IB1) at READY - I(IB1) 200 us later| / I(IB1) 200 us later, in %, where I(IB1) is
+*                    the drain current of the bias's IB1 output device (xbias.xmpo1), the current that
+*                    integrator 1's OTA mirrors
+*   cm_error_mv    = the worst at READY of: VOCM and VCMI against their values 200 us later, and each OTA's
+*                    output common mode against VOCM 200 us later (their outputs are shorted in reset, so
+*                    the CM is what the CMFB set during the counted reset)
+.param tclk=3.90625u
+
+VDD vdd 0 {vdd}
+VDDL vddl 0 {vdd}
+VINP inp_s 0 0.9
+VINN inn_s 0 0.9
+RINP inp_s inp 1k
+RINN inn_s inn 1k
+VRP vrefp_s 0 1.5
+VRN vrefn_s 0 0.3
+RRP vrefp_s vrefp 200
+RRN vrefn_s vrefn 200
+VCLK clk_s 0 pulse(0 {vdd} {tclk/2} 5n 5n {tclk/2-5n} {tclk})
+RCLK clk_s clk 1k
+VRSTN rstn 0 {vdd}
+VEN en_s 0 pwl(0 0 20u 0 20.005u {vdd})
+REN en_s en 1k
+XM vdd 0 inp inn vrefp vrefn clk rstn en dout ready pulsdm_macro
+CLD dout 0 20f
+CLR ready 0 20f
+XLD dout 0 0 vddl vddl dout_l sky130_fd_sc_hd__inv_1
+XLR ready 0 0 vddl vddl ready_l sky130_fd_sc_hd__inv_1
+.include $ROOT/benches/pulsdm_macro.spice
+
+.options method=gear savecurrents=0
+.save v(en) v(ready) v(xm.xcore.vocm) v(xm.xcore.vcmi) v(xm.xcore.outp1) v(xm.xcore.outn1)
++ v(xm.xcore.outp2) v(xm.xcore.outn2) @m.xm.xcore.xbias.xmpo1.msky130_fd_pr__pfet_01v8[id]
+.tran 20n 290u
+
+.control
+set num_threads=1
+run
+let ib1 = @m.xm.xcore.xbias.xmpo1.msky130_fd_pr__pfet_01v8[id]
+let cm1 = (v(xm.xcore.outp1) + v(xm.xcore.outn1))/2
+let cm2 = (v(xm.xcore.outp2) + v(xm.xcore.outn2))/2
+meas tran ten when v(en)=0.9 rise=1
+meas tran tready when v(ready)=0.9 rise=1
+let tfin = tready + 200e-6
+meas tran ib_r find ib1 at=$&tready
+meas tran ib_f find ib1 at=$&tfin
+meas tran vocm_r find v(xm.xcore.vocm) at=$&tready
+meas tran vocm_f find v(xm.xcore.vocm) at=$&tfin
+meas tran vcmi_r find v(xm.xcore.vcmi) at=$&tready
+meas tran vcmi_f find v(xm.xcore.vcmi) at=$&tfin
+* The output CMs are read 20 ns before READY's crossing, still inside the last reset cycle.
+let tcm = tready - 20e-9
+meas tran cm1_r find cm1 at=$&tcm
+meas tran cm2_r find cm2 at=$&tcm
+let wake_us = (tready - ten)*1e6
+let bias_error_pct = 100*abs(ib_r - ib_f)/abs(ib_f)
+let e_vocm = 1000*abs(vocm_r - vocm_f)
+let e_vcmi = 1000*abs(vcmi_r - vcmi_f)
+let e_cm1 = 1000*abs(cm1_r - vocm_f)
+let e_cm2 = 1000*abs(cm2_r - vocm_f)
+let cm_error_mv = max(max(e_vocm, e_vcmi), max(e_cm1, e_cm2))
+let ib1_ua = abs(ib_f)*1e6
+echo "ib1_final_ua = $&ib1_ua"
+echo "vocm_error_mv = $&e_vocm"
+echo "vcmi_error_mv = $&e_vcmi"
+echo "cm1_error_mv = $&e_cm1"
+echo "cm2_error_mv = $&e_cm2"
+echo "wake_us = $&wake_us"
+echo "bias_error_pct = $&bias_error_pct"
+echo "cm_error_mv = $&cm_error_mv"
+.endc
+.end
