@@ -33,9 +33,12 @@ XLD dout 0 0 vddl vddl dout_l sky130_fd_sc_hd__inv_1
 XLR ready 0 0 vddl vddl ready_l sky130_fd_sc_hd__inv_1
 .include $ROOT/benches/pulsdm_macro.spice
 
-.options method=gear
+* gear: trapezoidal integration left a slow drift in kit FET currents after steps (design notes).
+* xtrtol=7: ngspice cuts trtol to 1 whenever XSPICE devices are present; here they are only the
+* sequencer's bridges, whose edges set their own breakpoints, so the default trtol of 7 is kept (2x faster).
+.options method=gear xtrtol=7
 .save v(dout) v(ready) v(xm.xcore.outp1) v(xm.xcore.outn1)
-.tran 20n {60u + 324*tclk}
+.tran 100n {60u + 324*tclk} 0 1u
 
 .control
 set num_threads=1

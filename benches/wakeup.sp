@@ -32,10 +32,13 @@ XLD dout 0 0 vddl vddl dout_l sky130_fd_sc_hd__inv_1
 XLR ready 0 0 vddl vddl ready_l sky130_fd_sc_hd__inv_1
 .include $ROOT/benches/pulsdm_macro.spice
 
-.options method=gear savecurrents=0
+* gear: trapezoidal integration left a slow drift in kit FET currents after steps (design notes).
+* xtrtol=7: ngspice cuts trtol to 1 whenever XSPICE devices are present; here they are only the
+* sequencer's bridges, whose edges set their own breakpoints, so the default trtol of 7 is kept (2x faster).
+.options method=gear xtrtol=7
 .save v(en) v(ready) v(xm.xcore.vocm) v(xm.xcore.vcmi) v(xm.xcore.outp1) v(xm.xcore.outn1)
 + v(xm.xcore.outp2) v(xm.xcore.outn2) @m.xm.xcore.xbias.xmpo1.msky130_fd_pr__pfet_01v8[id]
-.tran 20n 290u
+.tran 100n 290u 0 1u
 
 .control
 set num_threads=1

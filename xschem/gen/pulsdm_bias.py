@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Writes xschem/pulsdm_bias.sch from the device table below: each device with its size and the reason
 for it. The schematic is committed with this generator; tests/test_schematics.py checks that they agree.
-Usage: python3 xschem/gen/pulsdm_bias.py [OUT]"""
+Usage: python3 xschem/gen/pulsdm_bias.py [OUTDIR]"""
 import sys
 import pathlib
-OUT = sys.argv[1] if len(sys.argv) > 1 else str(pathlib.Path(__file__).resolve().parents[1] / "pulsdm_bias.sch")
+OUTDIR = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).resolve().parents[1]
+OUT = str(OUTDIR / "pulsdm_bias.sch")
 
 FET = ('{name=%s L=%s W=%s nf=1 mult=1 ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '
        'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'" nrd="\'0.29 / W\'" nrs="\'0.29 / W\'" '
