@@ -66,7 +66,8 @@ meas tran iavg avg i(vdd) from=$&tready to=$&t1
 let idd_ua = -iavg*1e6
 echo "ones = $&ones"
 echo "mean_y = $&meany"
-echo "wake_to_ready_us = $&tready"
+let t_ready_us = tready*1e6
+echo "t_ready_us = $&t_ready_us"
 echo "track_error = $&track_error"
 echo "idd_ua = $&idd_ua"
 .endc

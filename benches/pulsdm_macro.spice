@@ -8,7 +8,7 @@
 aseq_in [CLK RST_N EN] [d_clk d_rstn d_en] seq_adc
 .model seq_adc adc_bridge(in_low=0.8 in_high=0.8 rise_delay=1n fall_delay=1n)
 aseq [d_clk d_rstn d_en] [d_ben d_cen d_rst d_rdy] seq_logic
-.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pulsdm_seq.vvp"]
+.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pulsdm_seq.vvp"] delay=10n
 aseq_out [d_ben d_cen d_rst d_rdy] [ben_b cen_b rst_b rdy_b] seq_dac
 .model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n)
 * The sequencer's output drivers (kit buf_1, the size a synthesised flop output would get).

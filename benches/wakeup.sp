@@ -8,6 +8,8 @@
 *   cm_error_mv    = the worst at READY of: VOCM and VCMI against their values 200 us later, and each OTA's
 *                    output common mode against VOCM 200 us later (their outputs are shorted in reset, so
 *                    the CM is what the CMFB set during the counted reset)
+*   sum_cm_error_mv = integrator 1's summing-node CM (SP, SN) against VCMI at the end of the first phase 1
+*                    after reset release, within one cycle as design review DR-4 asks
 .param tclk=3.90625u
 
 VDD vdd 0 {vdd}
@@ -38,6 +40,7 @@ XLR ready 0 0 vddl vddl ready_l sky130_fd_sc_hd__inv_1
 .options method=gear xtrtol=7
 .save v(en) v(ready) v(xm.xcore.vocm) v(xm.xcore.vcmi) v(xm.xcore.outp1) v(xm.xcore.outn1)
 + v(xm.xcore.outp2) v(xm.xcore.outn2) @m.xm.xcore.xbias.xmpo1.msky130_fd_pr__pfet_01v8[id]
++ v(xm.xcore.xint1.sp) v(xm.xcore.xint1.sn)
 .tran 100n 290u 0 1u
 
 .control
@@ -59,6 +62,11 @@ meas tran vcmi_f find v(xm.xcore.vcmi) at=$&tfin
 let tcm = tready - 20e-9
 meas tran cm1_r find cm1 at=$&tcm
 meas tran cm2_r find cm2 at=$&tcm
+* READY rises at a CLK rising edge (start of phase 1); that phase 1 ends half a period later.
+let tsum = tready + 0.5*3.90625e-6 - 20e-9
+let sumcm = (v(xm.xcore.xint1.sp) + v(xm.xcore.xint1.sn))/2 - v(xm.xcore.vcmi)
+meas tran sumcm_r find sumcm at=$&tsum
+let sum_cm_error_mv = 1000*abs(sumcm_r)
 let wake_us = (tready - ten)*1e6
 let bias_error_pct = 100*abs(ib_r - ib_f)/abs(ib_f)
 let e_vocm = 1000*abs(vocm_r - vocm_f)
@@ -72,6 +80,7 @@ echo "vocm_error_mv = $&e_vocm"
 echo "vcmi_error_mv = $&e_vcmi"
 echo "cm1_error_mv = $&e_cm1"
 echo "cm2_error_mv = $&e_cm2"
+echo "sum_cm_error_mv = $&sum_cm_error_mv"
 echo "wake_us = $&wake_us"
 echo "bias_error_pct = $&bias_error_pct"
 echo "cm_error_mv = $&cm_error_mv"

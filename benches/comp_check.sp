@@ -1,0 +1,508 @@
+pulsdm_comp check: decision time at 1 mV, offset and hysteresis from input ramps, kickback, static and average current
+* Plain ngspice deck (schematic). Models, .temp and .param vdd come from the runner (signoff or a plain header);
+* the comparator netlist is build/xschem/pulsdm_comp.spice.
+* X1: real strobe timing (256 kHz, CLKC high in the first half, as P1), +-1 mV alternating each cycle:
+*     decision time through the SR latch, kickback on the inputs, current while decided and while precharged.
+* X2: fine ramp -2 mV to +2 mV and back (0.04 mV a strobe, 10 MHz strobe): offset and hysteresis, nominal circuit.
+* X3: coarse ramp -50 mV to +50 mV and back (2 mV a strobe, 10 MHz strobe): offset and hysteresis in the
+*     fixed-seed mismatch loop at the end (the kit's mismatch switched on by alterparam, seeds 101 to 100+nmc).
+* The 10 MHz strobe leaves 50 ns of precharge instead of 1.9 us: memory (hysteresis) is overstated, not hidden.
+* The regenerating latch needs small time steps to resolve a sub-mV input: reltol 1e-4 and a 0.2 ns step limit
+* (checked against 0.02 ns: same thresholds on a 0.04 mV grid; without a limit decisions at 1 mV came out wrong).
+* Inputs: ideal bench sources through 1 kohm with 0.5 pF to VSS a side (stands in for OTA2's output and Ci2).
+* CLKC: pulse through 1 kohm with 5 ns edges (X2/X3: 100 ohm, 2 ns edges at 10 MHz) into two kit-device inverters (as the clock generator's CLKC driver).
+* Q and QB each carry 20 fF (DOUT buffer and the clock generator's DAC gates).
+
+.param vcm={vdd/2}
+.param tck=3.90625u
+.options reltol=1e-4
+.csparam vdd={vdd}
+.csparam tck=3.90625u
+
+.subckt bench_inv a y vdd vss wn=0.5 wp=1
+XN y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends
+
+VSS vss 0 0
+VDDB vddb 0 {vdd}
+VDD1 vdd1 0 {vdd}
+VDD2 vdd2 0 {vdd}
+VDD3 vdd3 0 {vdd}
+VCM vcm 0 {vcm}
+
+* ---- X1: decision time, kickback, supply current (256 kHz) ----
+VCK1 ck1s 0 PULSE(0 {vdd} 1u 5n 5n {tck/2-5n} {tck})
+RCK1 ck1s ck1 1k
+XB1a ck1 ck1b vddb vss bench_inv
+XB1b ck1b clkc1 vddb vss bench_inv wn=1 wp=2
+* differential input: -1 mV at the first strobe, then alternating; it changes mid-precharge
+VD1 vd1 0 PULSE(-1m 1m {1u+0.75*tck} 1n 1n {tck} {2*tck})
+B1P inp1s 0 V = v(vcm) + 0.5*v(vd1)
+B1N inn1s 0 V = v(vcm) - 0.5*v(vd1)
+R1P inp1s inp1 1k
+R1N inn1s inn1 1k
+C1P inp1 vss 0.5p
+C1N inn1 vss 0.5p
+X1 vdd1 vss inp1 inn1 clkc1 q1 qb1 pulsdm_comp
+C1Q q1 vss 20f
+C1QB qb1 vss 20f
+
+* ---- X2: fine ramp (nominal offset and hysteresis) ----
+VCK2 ck2s 0 PULSE(0 {vdd} 50n 2n 2n 48n 100n)
+RCK2 ck2s ck2 100
+XB2a ck2 ck2b vddb vss bench_inv
+XB2b ck2b clkc2 vddb vss bench_inv wn=1 wp=2
+VD2 vd2 0 PWL(0 -2m 0.2u -2m 10.2u 2m 20.2u -2m)
+B2P inp2s 0 V = v(vcm) + 0.5*v(vd2)
+B2N inn2s 0 V = v(vcm) - 0.5*v(vd2)
+R2P inp2s inp2 1k
+R2N inn2s inn2 1k
+C2P inp2 vss 0.5p
+C2N inn2 vss 0.5p
+X2 vdd2 vss inp2 inn2 clkc2 q2 qb2 pulsdm_comp
+C2Q q2 vss 20f
+C2QB qb2 vss 20f
+
+* ---- X3: coarse ramp (offset and hysteresis under mismatch) ----
+VD3 vd3 0 PWL(0 -50m 0.2u -50m 5.2u 50m 10.2u -50m)
+B3P inp3s 0 V = v(vcm) + 0.5*v(vd3)
+B3N inn3s 0 V = v(vcm) - 0.5*v(vd3)
+R3P inp3s inp3 1k
+R3N inn3s inn3 1k
+C3P inp3 vss 0.5p
+C3N inn3 vss 0.5p
+X3 vdd3 vss inp3 inn3 clkc2 q3 qb3 pulsdm_comp
+C3Q q3 vss 20f
+C3QB qb3 vss 20f
+
+.control
+set num_threads=1
+setseed 1
+save v(clkc1) v(q1) v(inp1) v(inn1) v(inp1s) v(inn1s) i(vdd1) v(q2) v(q3)
+tran 0.1n 24.5u 0 0.2n
+let vh = const.vdd/2
+let tck = const.tck
+* decision time: strobe 3 (+1 mV, Q rises) and strobe 4 (-1 mV, Q falls), from CLKC at VDD/2 to Q at VDD/2
+meas tran tdr trig v(clkc1) val=$&vh rise=1 td=12u targ v(q1) val=$&vh rise=1 td=12u
+meas tran tdf trig v(clkc1) val=$&vh rise=1 td=16u targ v(q1) val=$&vh fall=1 td=16u
+* kickback: input differential and CM error after strobe 3 (peak in the first 100 ns, what is left 500 ns after)
+let t3 = 1u+3*tck
+let t3a = t3+100n
+let t3b = t3+500n
+let kd = (v(inp1)-v(inn1)) - (v(inp1s)-v(inn1s))
+let kc = 0.5*(v(inp1)+v(inn1)) - 0.5*(v(inp1s)+v(inn1s))
+meas tran kdmax max kd from=$&t3 to=$&t3a
+meas tran kdmin min kd from=$&t3 to=$&t3a
+meas tran kcmax max kc from=$&t3 to=$&t3a
+meas tran kcmin min kc from=$&t3 to=$&t3a
+meas tran kd500 find kd at=$&t3b
+meas tran kc500 find kc at=$&t3b
+* supply current of the comparator alone: decided and held (CLKC high) and precharged (CLKC low) after
+* strobe 5; average over cycles 3 to 5 (OP ON DP DN Q QB charged once a cycle)
+let t5 = 1u+5*tck
+let w1 = t5+300n
+let w2 = t5+1.9u
+let w3 = t5+2.3u
+let w4 = t5+3.85u
+let w5 = t3-10n
+let w6 = t3+3*tck-10n
+meas tran ihold avg i(vdd1) from=$&w1 to=$&w2
+meas tran iprech avg i(vdd1) from=$&w3 to=$&w4
+meas tran iavg avg i(vdd1) from=$&w5 to=$&w6
+* ramps: Q rises on the way up, falls on the way down; threshold = ramp at the deciding strobe -+ half a step
+* strobes at 50 ns + k*100 ns; a decision shows on Q within the strobe's high half
+meas tran tu2 when v(q2)=$&vh rise=1 td=0.26u
+meas tran td2 when v(q2)=$&vh fall=1 td=10.26u
+meas tran tu3 when v(q3)=$&vh rise=1 td=0.26u
+meas tran td3 when v(q3)=$&vh fall=1 td=5.26u
+let ts = floor((tu2-50n)/100n)*100n+50n
+let vu2 = -2m + (ts-0.2u)*4m/10u - 0.02m
+let ts = floor((td2-50n)/100n)*100n+50n
+let vd2 = 2m - (ts-10.2u)*4m/10u + 0.02m
+let ts = floor((tu3-50n)/100n)*100n+50n
+let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
+let ts = floor((td3-50n)/100n)*100n+50n
+let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
+let r_dec = 1e9*max(tdr,tdf)
+let r_decr = 1e9*tdr
+let r_decf = 1e9*tdf
+let r_kd = 1e3*max(kdmax,-kdmin)
+let r_kc = 1e3*max(kcmax,-kcmin)
+let r_kd5 = 1e6*abs(kd500)
+let r_kc5 = 1e6*abs(kc500)
+let r_ih = -1e9*ihold
+let r_ip = -1e9*iprech
+let r_ia = -1e9*iavg
+let r_off = 1e3*(vu2+vd2)/2
+let r_hys = 1e3*(vu2-vd2)
+let r_offc = 1e3*(vu3+vd3)/2
+echo "decision_ns = $&r_dec"
+echo "decision_rise_ns = $&r_decr"
+echo "decision_fall_ns = $&r_decf"
+echo "kick_diff_mv = $&r_kd"
+echo "kick_cm_mv = $&r_kc"
+echo "kick_diff_500ns_uv = $&r_kd5"
+echo "kick_cm_500ns_uv = $&r_kc5"
+echo "ihold_na = $&r_ih"
+echo "iprech_na = $&r_ip"
+echo "iavg_na = $&r_ia"
+echo "offset_nom_mv = $&r_off"
+echo "hyst_nom_mv = $&r_hys"
+echo "offset_nom_coarse_mv = $&r_offc"
+* ---- mismatch: fixed seeds 101 to 120, the kit's *_mm statistics on (alterparam), circuit re-sourced each time.
+* Sums live in the const plot, which outlives each run's plot. Written out (no loop) so each seed is literal.
+setplot const
+let s1 = 0
+let s2 = 0
+let hmax = 0
+let nmc = 20
+alterparam MC_MM_SWITCH=1
+setseed 101
+mc_source
+save v(q3)
+tran 0.1n 10.3u 0 0.2n
+let vhh = const.vdd/2
+meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
+meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
+let ts = floor((tu3-50n)/100n)*100n+50n
+let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
+let ts = floor((td3-50n)/100n)*100n+50n
+let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
+let r1 = 1e3*(vu3+vd3)/2
+let r2 = 1e3*(vu3-vd3)
+echo "mc_sample seed 101 offset_mv $&r1 hyst_mv $&r2"
+let const.s1 = const.s1 + r1
+let const.s2 = const.s2 + r1*r1
+let const.hmax = max(const.hmax, abs(r2))
+setseed 102
+mc_source
+save v(q3)
+tran 0.1n 10.3u 0 0.2n
+let vhh = const.vdd/2
+meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
+meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
+let ts = floor((tu3-50n)/100n)*100n+50n
+let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
+let ts = floor((td3-50n)/100n)*100n+50n
+let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
+let r1 = 1e3*(vu3+vd3)/2
+let r2 = 1e3*(vu3-vd3)
+echo "mc_sample seed 102 offset_mv $&r1 hyst_mv $&r2"
+let const.s1 = const.s1 + r1
+let const.s2 = const.s2 + r1*r1
+let const.hmax = max(const.hmax, abs(r2))
+setseed 103
+mc_source
+save v(q3)
+tran 0.1n 10.3u 0 0.2n
+let vhh = const.vdd/2
+meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
+meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
+let ts = floor((tu3-50n)/100n)*100n+50n
+let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
+let ts = floor((td3-50n)/100n)*100n+50n
+let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
+let r1 = 1e3*(vu3+vd3)/2
+let r2 = 1e3*(vu3-vd3)
+echo "mc_sample seed 103 offset_mv $&r1 hyst_mv $&r2"
+let const.s1 = const.s1 + r1
+let const.s2 = const.s2 + r1*r1
+let const.hmax = max(const.hmax, abs(r2))
+setseed 104
+mc_source
+save v(q3)
+tran 0.1n 10.3u 0 0.2n
+let vhh = const.vdd/2
+meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
+meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
+let ts = floor((tu3-50n)/100n)*100n+50n
+let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
+let ts = floor((td3-50n)/100n)*100n+50n
+let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
+let r1 = 1e3*(vu3+vd3)/2
+let r2 = 1e3*(vu3-vd3)
+echo "mc_sample seed 104 offset_mv $&r1 hyst_mv $&r2"
+let const.s1 = const.s1 + r1
+let const.s2 = const.s2 + r1*r1
+let const.hmax = max(const.hmax, abs(r2))
+setseed 105
+mc_source
+save v(q3)
+tran 0.1n 10.3u 0 0.2n
+let vhh = const.vdd/2
+meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
+meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
+let ts = floor((tu3-50n)/100n)*100n+50n
+let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
+let ts = floor((td3-50n)/100n)*100n+50n
+let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
+let r1 = 1e3*(vu3+vd3)/2
+let r2 = 1e3*(vu3-vd3)
+echo "mc_sample seed 105 offset_mv $&r1 hyst_mv $&r2"
+let const.s1 = const.s1 + r1
+let const.s2 = const.s2 + r1*r1
+let const.hmax = max(const.hmax, abs(r2))
+setseed 106
+mc_source
+save v(q3)
+tran 0.1n 10.3u 0 0.2n
+let vhh = const.vdd/2
+meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
+meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
+let ts = floor((tu3-50n)/100n)*100n+50n
+let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
+let ts = floor((td3-50n)/100n)*100n+50n
+let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
+let r1 = 1e3*(vu3+vd3)/2
+let r2 = 1e3*(vu3-vd3)
+echo "mc_sample seed 106 offset_mv $&r1 hyst_mv $&r2"
+let const.s1 = const.s1 + r1
+let const.s2 = const.s2 + r1*r1
+let const.hmax = max(const.hmax, abs(r2))
+setseed 107
+mc_source
+save v(q3)
+tran 0.1n 10.3u 0 0.2n
+let vhh = const.vdd/2
+meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
+meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
+let ts = floor((tu3-50n)/100n)*100n+50n
+let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
+let ts = floor((td3-50n)/100n)*100n+50n
+let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
+let r1 = 1e3*(vu3+vd3)/2
+let r2 = 1e3*(vu3-vd3)
+echo "mc_sample seed 107 offset_mv $&r1 hyst_mv $&r2"
+let const.s1 = const.s1 + r1
+let const.s2 = const.s2 + r1*r1
+let const.hmax = max(const.hmax, abs(r2))
+setseed 108
+mc_source
+save v(q3)
+tran 0.1n 10.3u 0 0.2n
+let vhh = const.vdd/2
+meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
+meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
+let ts = floor((tu3-50n)/100n)*100n+50n
+let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
+let ts = floor((td3-50n)/100n)*100n+50n
+let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
+let r1 = 1e3*(vu3+vd3)/2
+let r2 = 1e3*(vu3-vd3)
+echo "mc_sample seed 108 offset_mv $&r1 hyst_mv $&r2"
+let const.s1 = const.s1 + r1
+let const.s2 = const.s2 + r1*r1
+let const.hmax = max(const.hmax, abs(r2))
+setseed 109
+mc_source
+save v(q3)
+tran 0.1n 10.3u 0 0.2n
+let vhh = const.vdd/2
+meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
+meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
+let ts = floor((tu3-50n)/100n)*100n+50n
+let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
+let ts = floor((td3-50n)/100n)*100n+50n
+let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
+let r1 = 1e3*(vu3+vd3)/2
+let r2 = 1e3*(vu3-vd3)
+echo "mc_sample seed 109 offset_mv $&r1 hyst_mv $&r2"
+let const.s1 = const.s1 + r1
+let const.s2 = const.s2 + r1*r1
+let const.hmax = max(const.hmax, abs(r2))
+setseed 110
+mc_source
+save v(q3)
+tran 0.1n 10.3u 0 0.2n
+let vhh = const.vdd/2
+meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
+meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
+let ts = floor((tu3-50n)/100n)*100n+50n
+let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
+let ts = floor((td3-50n)/100n)*100n+50n
+let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
+let r1 = 1e3*(vu3+vd3)/2
+let r2 = 1e3*(vu3-vd3)
+echo "mc_sample seed 110 offset_mv $&r1 hyst_mv $&r2"
+let const.s1 = const.s1 + r1
+let const.s2 = const.s2 + r1*r1
+let const.hmax = max(const.hmax, abs(r2))
+setseed 111
+mc_source
+save v(q3)
+tran 0.1n 10.3u 0 0.2n
+let vhh = const.vdd/2
+meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
+meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
+let ts = floor((tu3-50n)/100n)*100n+50n
+let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
+let ts = floor((td3-50n)/100n)*100n+50n
+let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
+let r1 = 1e3*(vu3+vd3)/2
+let r2 = 1e3*(vu3-vd3)
+echo "mc_sample seed 111 offset_mv $&r1 hyst_mv $&r2"
+let const.s1 = const.s1 + r1
+let const.s2 = const.s2 + r1*r1
+let const.hmax = max(const.hmax, abs(r2))
+setseed 112
+mc_source
+save v(q3)
+tran 0.1n 10.3u 0 0.2n
+let vhh = const.vdd/2
+meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
+meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
+let ts = floor((tu3-50n)/100n)*100n+50n
+let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
+let ts = floor((td3-50n)/100n)*100n+50n
+let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
+let r1 = 1e3*(vu3+vd3)/2
+let r2 = 1e3*(vu3-vd3)
+echo "mc_sample seed 112 offset_mv $&r1 hyst_mv $&r2"
+let const.s1 = const.s1 + r1
+let const.s2 = const.s2 + r1*r1
+let const.hmax = max(const.hmax, abs(r2))
+setseed 113
+mc_source
+save v(q3)
+tran 0.1n 10.3u 0 0.2n
+let vhh = const.vdd/2
+meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
+meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
+let ts = floor((tu3-50n)/100n)*100n+50n
+let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
+let ts = floor((td3-50n)/100n)*100n+50n
+let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
+let r1 = 1e3*(vu3+vd3)/2
+let r2 = 1e3*(vu3-vd3)
+echo "mc_sample seed 113 offset_mv $&r1 hyst_mv $&r2"
+let const.s1 = const.s1 + r1
+let const.s2 = const.s2 + r1*r1
+let const.hmax = max(const.hmax, abs(r2))
+setseed 114
+mc_source
+save v(q3)
+tran 0.1n 10.3u 0 0.2n
+let vhh = const.vdd/2
+meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
+meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
+let ts = floor((tu3-50n)/100n)*100n+50n
+let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
+let ts = floor((td3-50n)/100n)*100n+50n
+let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
+let r1 = 1e3*(vu3+vd3)/2
+let r2 = 1e3*(vu3-vd3)
+echo "mc_sample seed 114 offset_mv $&r1 hyst_mv $&r2"
+let const.s1 = const.s1 + r1
+let const.s2 = const.s2 + r1*r1
+let const.hmax = max(const.hmax, abs(r2))
+setseed 115
+mc_source
+save v(q3)
+tran 0.1n 10.3u 0 0.2n
+let vhh = const.vdd/2
+meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
+meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
+let ts = floor((tu3-50n)/100n)*100n+50n
+let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
+let ts = floor((td3-50n)/100n)*100n+50n
+let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
+let r1 = 1e3*(vu3+vd3)/2
+let r2 = 1e3*(vu3-vd3)
+echo "mc_sample seed 115 offset_mv $&r1 hyst_mv $&r2"
+let const.s1 = const.s1 + r1
+let const.s2 = const.s2 + r1*r1
+let const.hmax = max(const.hmax, abs(r2))
+setseed 116
+mc_source
+save v(q3)
+tran 0.1n 10.3u 0 0.2n
+let vhh = const.vdd/2
+meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
+meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
+let ts = floor((tu3-50n)/100n)*100n+50n
+let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
+let ts = floor((td3-50n)/100n)*100n+50n
+let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
+let r1 = 1e3*(vu3+vd3)/2
+let r2 = 1e3*(vu3-vd3)
+echo "mc_sample seed 116 offset_mv $&r1 hyst_mv $&r2"
+let const.s1 = const.s1 + r1
+let const.s2 = const.s2 + r1*r1
+let const.hmax = max(const.hmax, abs(r2))
+setseed 117
+mc_source
+save v(q3)
+tran 0.1n 10.3u 0 0.2n
+let vhh = const.vdd/2
+meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
+meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
+let ts = floor((tu3-50n)/100n)*100n+50n
+let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
+let ts = floor((td3-50n)/100n)*100n+50n
+let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
+let r1 = 1e3*(vu3+vd3)/2
+let r2 = 1e3*(vu3-vd3)
+echo "mc_sample seed 117 offset_mv $&r1 hyst_mv $&r2"
+let const.s1 = const.s1 + r1
+let const.s2 = const.s2 + r1*r1
+let const.hmax = max(const.hmax, abs(r2))
+setseed 118
+mc_source
+save v(q3)
+tran 0.1n 10.3u 0 0.2n
+let vhh = const.vdd/2
+meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
+meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
+let ts = floor((tu3-50n)/100n)*100n+50n
+let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
+let ts = floor((td3-50n)/100n)*100n+50n
+let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
+let r1 = 1e3*(vu3+vd3)/2
+let r2 = 1e3*(vu3-vd3)
+echo "mc_sample seed 118 offset_mv $&r1 hyst_mv $&r2"
+let const.s1 = const.s1 + r1
+let const.s2 = const.s2 + r1*r1
+let const.hmax = max(const.hmax, abs(r2))
+setseed 119
+mc_source
+save v(q3)
+tran 0.1n 10.3u 0 0.2n
+let vhh = const.vdd/2
+meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
+meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
+let ts = floor((tu3-50n)/100n)*100n+50n
+let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
+let ts = floor((td3-50n)/100n)*100n+50n
+let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
+let r1 = 1e3*(vu3+vd3)/2
+let r2 = 1e3*(vu3-vd3)
+echo "mc_sample seed 119 offset_mv $&r1 hyst_mv $&r2"
+let const.s1 = const.s1 + r1
+let const.s2 = const.s2 + r1*r1
+let const.hmax = max(const.hmax, abs(r2))
+setseed 120
+mc_source
+save v(q3)
+tran 0.1n 10.3u 0 0.2n
+let vhh = const.vdd/2
+meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
+meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
+let ts = floor((tu3-50n)/100n)*100n+50n
+let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
+let ts = floor((td3-50n)/100n)*100n+50n
+let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
+let r1 = 1e3*(vu3+vd3)/2
+let r2 = 1e3*(vu3-vd3)
+echo "mc_sample seed 120 offset_mv $&r1 hyst_mv $&r2"
+let const.s1 = const.s1 + r1
+let const.s2 = const.s2 + r1*r1
+let const.hmax = max(const.hmax, abs(r2))
+setplot const
+let mu = s1/nmc
+let sd = sqrt((s2 - nmc*mu*mu)/(nmc-1))
+echo "offset_mean_mv = $&mu"
+echo "offset_sigma_mv = $&sd"
+echo "hyst_mc_absmax_mv = $&hmax"
+.endc
+.end
