@@ -45,3 +45,12 @@ test: netlist rtl pytest signoff
 
 clean:
 	rm -rf build
+
+# The main job: the whole modulator (transistors, sequencer through d_cosim) at tt on a DC input XDC
+# (full-scale units), 512 cycles from READY; prints the bitstream's mean and the tracking error.
+XDC ?= 0.3
+.PHONY: run
+run: netlist rtl
+	signoff sim signoff/pulsdm.toml dc_track --corner tt --at xdc=$(XDC) --out build/run_dc_track \
+	  | tee build/run_dc_track.log
+	@grep -hE '^(mean_y|track_error|idd_ua) = ' build/run_dc_track/spec/dc_track/*/run.log
