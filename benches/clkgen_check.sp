@@ -11,6 +11,9 @@ pulsdm_clkgen check: non-overlap, delayed-phase lags, edges, skew, CLKC, DAC sel
 *   when Px rises or PxB falls, whichever is first.
 
 .param tck=3.90625u
+* reltol 1e-4 as sign-off uses: at the default 1e-3 a 1 ns step across a CLK edge at ss_hot flipped the DAC-enable
+* SR latch in the solution (no physical path; node overshoot above VDD showed the integration error)
+.options reltol=1e-4
 .csparam vdd={vdd}
 .csparam tck=3.90625u
 VSS vss 0 0
