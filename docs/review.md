@@ -14,6 +14,6 @@ README's results table with the run that made them.
 | DR-5 standard-Vt transmission gates stop conducting at ss_cold | lvt gates, Ron sweep, model term | benches/switch_ron.sp (project row switch_ron, 20 kohm, every corner); model term waits for the model | met for the gates: ron_max_kohm at most 5.6 (integ1) and 12.4 (integ2) at ss_cold (switch_ron, schematic); the model term waits for the model (pending model) |
 | DR-6 the SNR estimate is 6 dB optimistic at b = 1 | SNDR code prints both forms; miss listed | not built: the SNDR code comes with the model (pending key sndr_code) | pending |
 | DR-7 power-down needed a running clock; release not synchronised | asynchronous entry, synchronised release, latched CLK gate | rtl/pulsdm_seq.sv; benches/powerdown.sp (CLK running, stopped high, stopped low); the logic bench's count check waits for the logic bench (pending) | met for entry: ipd 0.4 to 7 nA at 70 C over the five corners with CLK running, stopped high and stopped low (powerdown, schematic); the count check waits for the logic bench (pending logic_bench) |
-| DR-8 READY could rise on an unsettled modulator | 2 + N cycles cover bias, VOCM, VCMI, output CMs | benches/wakeup.sp prints wake_us, bias_error_pct, cm_error_mv | met: wake_us 36.65, bias_error_pct <= 0.0012, cm_error_mv <= 8.0 at the five corners (wakeup, schematic) |
+| DR-8 READY could rise on an unsettled modulator | 2 + N cycles cover bias, VOCM, VCMI, output CMs | benches/wakeup.sp prints wake_us, bias_error_pct, cm_error_mv | met: wake_us 36.65, bias_error_pct <= 0.0015, cm_error_mv <= 9.1 at the five corners (wakeup, schematic) |
 | DR-9 swing budget ignored the CM allowance | gain >= 60 dB over +-0.40 V around the actual CM | benches/ota1_gain.sp prints gain_swing_db beside dc_gain_db | met: gain_swing_db 65.7 (ss_hot) to 75.9 dB over the five corners (ota1_gain, schematic; project row ota1_gain_swing) |
 | R2-1 power-down with CLK already stopped high left the comparator strobed | PD overrides the latched clock enable; bench stops CLK high before EN falls | pulsdm_clkgen (PD clears the enable latch asynchronously, CLKC low); benches/powerdown.sp case A (project row pd_clk_stopped_high) | met: ipd_stop_high_na 0.40 to 1.12 nA at 70 C over the five corners (powerdown case A, schematic) |
