@@ -48,9 +48,9 @@ signoff/pending.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | state | run |
 |---|---|---|---|---|---|---|---|---|
-| function_tt: track_error at xdc -0.6, -0.3, 0, 0.3, 0.6 | <= 0.01 | 0.0031 at xdc 0.3; the other inputs first run whole in CI | | | | | met at 0.3; pending until all five inputs have run | dc_track |
-| function: track_error at xdc -0.5, 0.5 (worst) | <= 0.02 | 0.0031 at xdc 0.3 | | | | | pending: first whole run in CI | dc_track |
-| idd_active (uA, xdc = 0) | <= 80 | 25.5 at xdc 0.3 | | | | | pending until run at xdc 0 | dc_track |
+| function_tt: track_error at xdc -0.6, -0.3, 0, 0.3, 0.6 | <= 0.01 | 0.0102, 0.0070, 0, 0.0148, 0.0063 | | | | | missed at 0.3 and -0.6 (a simulator artefact at the default reltol, design notes); pending | dc_track |
+| function: track_error at xdc -0.5, 0.5 (worst) | <= 0.02 | 0.0156 | FSC | FSH | FFC | FFH | FSTATE | dc_track |
+| idd_active (uA, xdc = 0) | <= 80 | 25.41 | | | | | met | dc_track |
 | ipd (nA, 70 C) | <= 200 | 4.86 | 4.18 | 4.18 | 7.00 | 7.00 | met | powerdown |
 | ipd_stretch (nA, 70 C) | <= 50 (stretch) | 4.86 | 4.18 | 4.18 | 7.00 | 7.00 | met | powerdown |
 | pd_clk_stopped_high (nA, 70 C; project row, second review case 1) | <= 200 | 0.53 | 0.40 | 0.40 | 1.12 | 1.12 | met | powerdown |
@@ -65,14 +65,13 @@ signoff/pending.
 | ota2_pm (deg, estimate) | >= 60 | >= 76.3 | >= 76.3 | >= 76.3 | >= 76.3 | >= 76.3 | met | ota2_loop |
 | ota2_cm_pm (deg, estimate) | >= 45 | 72.8 | 72.1 | >= 76.3 | 71.7 | 72.1 | met | ota2_loop |
 | switch_ron (kohm, project row, DR-5) | <= 20 | 4.5 | 12.4 | 8.4 | 2.8 | 3.0 | met | switch_ron |
-| integ1_psrr (dB, 8 mismatch samples a corner) | >= 55 | 36.9 (nominal sample) | | | | | missed at tt; pending | integ1_psrr |
+| integ1_psrr (dB, worst of 8 mismatch samples a corner) | >= 55 | -0.3 | 0.2 | -10.2 | -19.3 | -10.7 | missed; the x_eq record is dominated by the default-reltol artefact (design notes), so these are no measure of the circuit yet; pending | integ1_psrr (CI run) |
 | sndr, sndr_stretch | >= 78, >= 84 | | | | | | not built; pending | model |
 | agreement | <= 0.02 | | | | | | not built; pending | agreement |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | 0, 0, >= 0, >= 0, 0 | | | | | | not built; pending | logic_bench, logic_reset, flow |
 
 The phase-margin figures are estimates taken from the ports (design review DR-2); the method cannot resolve a
-margin above about 76 deg, so ">= 76.3" is its floor, not a measurement. The integ1_psrr figure at tt is one
-nominal run (`--samples 0`); the mismatch samples at every corner run in CI. The full sign-off run of CI
+margin above about 76 deg, so ">= 76.3" is its floor, not a measurement. A nominal integ1_psrr run at tt (`--samples 0`) read 36.9 dB. The full sign-off run of CI
 prints every row at every corner with the same benches.
 
 ## Set up and run

@@ -84,11 +84,17 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   analog step to show a new output at its time plus a third of its delay; with the default 1 ns delay that
   breakpoint could fall before the step ngspice had already accepted, and the recovery asked Icarus to go
   back in time. Fix: delay = 10 ns on the co-simulated sequencer (its outputs are quasi-static controls).
-- **integ1_psrr reads 36.9 dB at tt (the specification asks 55 dB); its x_eq is not the smooth ripple the
-  method expects but steps of about +-9 mV.** What was seen (scratch runs of the same deck with and
-  without the ripple, build/work_top/psrr_dbg): the steps are there with VDD held constant too; v1 keeps its
-  value through phase 2 but in some cycles loses a fixed 1.8 mV (9 fC on Ci1) in phase 1, always in cycles
-  where integrator 2's sampling of v1 pulls OTA1's outputs together by up to 0.3 V and OTA1's folding node
-  swings from 0.23 V to about 1.1 V, next to its tail. Cause: not yet found; the loss is tied to that
-  slewing excursion of OTA1 in phase 1. The row stays pending with its figure; a fix (a smaller phase-1
-  kick, OTA1 output current or load) is the next issue's work, with the corners.
+- **integ1_psrr reads 36.9 dB at tt (the specification asks 55 dB), and function_tt misses at two of its
+  five inputs at tt (0.0148 at xdc = 0.3 and 0.0102 at -0.6, against 0.01).** What was seen (scratch runs of
+  the same decks, build/work_top/psrr_dbg): integrator 1's equivalent input x_eq is not the smooth ripple
+  the DR-1 method expects but steps of about +-9 mV, with VDD held constant too; v1 holds through phase 2
+  but in some cycles loses a fixed 1.8 mV (9 fC on Ci1) in phase 1, always where integrator 2's sampling
+  pulls OTA1's outputs together by up to 0.3 V and OTA1's folding node swings next to its tail.
+  Cause: the simulator, not the circuit. The summing nodes float in phase 1, and at ngspice's default
+  reltol of 1e-3 each Newton solution of a large, fast excursion may be off by about 0.5 mV on them, which
+  a floating node keeps as lost charge. The same 100 us run at reltol = 1e-4 shows no phase-1 change of v1
+  in any cycle (0.00 mV in all ten, against -13.3, +1.9, -3.0 and -1.8 mV at 1e-3).
+  Fix, not yet made: reltol = 1e-4 in the whole-core benches. It doubles their cost (a 512-cycle run
+  from about 10 to about 20 minutes), and with 40 integ1_psrr runs and 16 dc_track runs that would take CI
+  past its two hours, so it comes with a cheaper core simulation (fewer clock-generator devices, a smaller
+  phase-1 kick on OTA1) in the next issue. Both rows stay pending with these figures.
