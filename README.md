@@ -41,7 +41,7 @@ specification is the product's specification.
 
 Every figure below is from the **schematic** (the xschem leaves and the hand-SPICE top, kit models, ngspice
 45): nothing is drawn or extracted yet. Each comes from `signoff sim signoff/pulsdm.toml BENCH --corner C`
-on 2026-12-23 (the run named in the last column; the whole-core benches at the corner's own supply and
+on 2026-12-23, and from CI's whole `signoff run` on a clean clone, which gave the same figures where both ran (the run named in the last column; the whole-core benches at the corner's own supply and
 temperature, `ipd` at 70 C as its row asks). "met" and "missed" are against the specification's limit (or
 the project's own budget where the row says so); "pending" rows are listed, with their reasons, in
 signoff/pending.
@@ -49,7 +49,7 @@ signoff/pending.
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | state | run |
 |---|---|---|---|---|---|---|---|---|
 | function_tt: track_error at xdc -0.6, -0.3, 0, 0.3, 0.6 | <= 0.01 | 0.0102, 0.0070, 0, 0.0148, 0.0063 | | | | | missed at 0.3 and -0.6 (a simulator artefact at the default reltol, design notes); pending | dc_track |
-| function: track_error at xdc -0.5, 0.5 (worst) | <= 0.02 | 0.0156 | FSC | FSH | FFC | FFH | FSTATE | dc_track |
+| function: track_error at xdc -0.5, 0.5 (worst) | <= 0.02 | 0.0156 | 0.0352 | 0.0078 | 0.0078 | 0.0078 | missed at ss_cold; pending | dc_track (CI run) |
 | idd_active (uA, xdc = 0) | <= 80 | 25.41 | | | | | met | dc_track |
 | ipd (nA, 70 C) | <= 200 | 4.86 | 4.18 | 4.18 | 7.00 | 7.00 | met | powerdown |
 | ipd_stretch (nA, 70 C) | <= 50 (stretch) | 4.86 | 4.18 | 4.18 | 7.00 | 7.00 | met | powerdown |
@@ -58,7 +58,7 @@ signoff/pending.
 | wakeup_bias (%) | <= 2 | 0.0012 | 0.0009 | 0.0007 | 0.0015 | 0.0012 | met | wakeup |
 | wakeup cm_error_mv (DR-8 budget) | <= 20 | 7.6 | 7.7 | 6.6 | 9.1 | 8.0 | met | wakeup |
 | bias_start (us) | <= 50 | 8.70 | 9.12 | 8.66 | 8.99 | 8.75 | met | bias_start |
-| ota1_gain (dB) | >= 60 | 76.5 | 75.4 | 76.1 | 76.8 | 77.3 | met on the schematic; the row asks extracted, pending the layout | ota1_gain |
+| ota1_gain (dB) | >= 60 | 76.5 | 75.4 | 76.1 | 76.8 | 77.3 | met on the schematic (the row asks the extracted block, which comes with the layout) | ota1_gain |
 | ota1_gain_swing (dB, project row, DR-9) | >= 60 | 74.2 | 72.1 | 65.7 | 75.9 | 75.4 | met | ota1_gain |
 | ota1_pm (deg, estimate from port steps) | >= 60 | >= 76.3 | >= 76.3 | >= 76.3 | >= 76.3 | >= 76.3 | met | ota1_loop |
 | ota1_cm_pm (deg, estimate) | >= 45 | 71.9 | 70.4 | 70.7 | 72.4 | 72.9 | met | ota1_loop |
