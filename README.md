@@ -48,7 +48,7 @@ signoff/pending.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | state | run |
 |---|---|---|---|---|---|---|---|---|
-| function_tt: track_error at xdc -0.6, -0.3, 0, 0.3, 0.6 | <= 0.01 | 0.0102, 0.0070, 0, 0.0148, 0.0063 | | | | | missed at 0.3 and -0.6 (a simulator artefact at the default reltol, design notes); pending | dc_track |
+| function_tt: track_error at xdc -0.6, -0.3, 0, 0.3, 0.6 | <= 0.01 | 0.0102, 0.0070, 0, 0.0148, 0.0063 | | | | | missed at 0.3 and -0.6; the default-reltol charge loss on the floating summing nodes is the suspected cause (design notes); pending | dc_track |
 | function: track_error at xdc -0.5, 0.5 (worst) | <= 0.02 | 0.0156 | 0.0352 | 0.0078 | 0.0078 | 0.0078 | missed at ss_cold; pending | dc_track (CI run) |
 | idd_active (uA, xdc = 0) | <= 80 | 25.41 | | | | | met | dc_track |
 | ipd (nA, 70 C) | <= 200 | 4.86 | 4.18 | 4.18 | 7.00 | 7.00 | met | powerdown |

@@ -90,11 +90,14 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   the DR-1 method expects but steps of about +-9 mV, with VDD held constant too; v1 holds through phase 2
   but in some cycles loses a fixed 1.8 mV (9 fC on Ci1) in phase 1, always where integrator 2's sampling
   pulls OTA1's outputs together by up to 0.3 V and OTA1's folding node swings next to its tail.
-  Cause: the simulator, not the circuit. The summing nodes float in phase 1, and at ngspice's default
+  Cause, for the phase-1 loss: the simulator, not the circuit. The summing nodes float in phase 1, and at ngspice's default
   reltol of 1e-3 each Newton solution of a large, fast excursion may be off by about 0.5 mV on them, which
   a floating node keeps as lost charge. The same 100 us run at reltol = 1e-4 shows no phase-1 change of v1
   in any cycle (0.00 mV in all ten, against -13.3, +1.9, -3.0 and -1.8 mV at 1e-3).
   Fix, not yet made: reltol = 1e-4 in the whole-core benches. It doubles their cost (a 512-cycle run
   from about 10 to about 20 minutes), and with 40 integ1_psrr runs and 16 dc_track runs that would take CI
   past its two hours, so it comes with a cheaper core simulation (fewer clock-generator devices, a smaller
-  phase-1 kick on OTA1) in the next issue. Both rows stay pending with these figures.
+  phase-1 kick on OTA1) in the next issue. That the tracking misses (function_tt at tt, function at
+  ss_cold: 0.0352 at xdc = 0.5) come from the same loss is likely but not shown: a dc_track run at
+  reltol 1e-4 was started and stopped unfinished to leave the cores to CI. The rows stay pending with
+  these figures; this is the first recorded attempt.
