@@ -65,7 +65,7 @@ signoff/pending.
 | ota2_pm (deg, estimate) | >= 60 | >= 76.3 | >= 76.3 | >= 76.3 | >= 76.3 | >= 76.3 | met | ota2_loop |
 | ota2_cm_pm (deg, estimate) | >= 45 | 72.8 | 72.1 | >= 76.3 | 71.7 | 72.1 | met | ota2_loop |
 | switch_ron (kohm, project row, DR-5) | <= 20 | 4.5 | 12.4 | 8.4 | 2.8 | 3.0 | met | switch_ron |
-| integ1_psrr (dB, worst of 8 mismatch samples a corner) | >= 55 | -0.3 | 0.2 | -10.2 | -19.3 | -10.7 | missed; the x_eq record is dominated by the default-reltol artefact (design notes), so these are no measure of the circuit yet; pending | integ1_psrr (CI run) |
+| integ1_psrr (dB, worst of 8 mismatch samples a corner) | >= 55 | -0.3 | 0.2 | -10.2 | -19.3 | -10.7 | missed; the nominal record shows the default-reltol charge loss (design notes) and the mismatch spread is not yet understood, so these are not yet a measure of the circuit; pending | integ1_psrr (CI run) |
 | sndr, sndr_stretch | >= 78, >= 84 | | | | | | not built; pending | model |
 | agreement | <= 0.02 | | | | | | not built; pending | agreement |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | 0, 0, >= 0, >= 0, 0 | | | | | | not built; pending | logic_bench, logic_reset, flow |

@@ -7,7 +7,7 @@ README's results table with the run that made them.
 
 | finding | what it asks | test or run | state |
 |---|---|---|---|
-| DR-1 supply rejection measured offset times finite gain | closed-loop x_eq method | benches/integ1_psrr.sp (row integ1_psrr, 8 mismatch samples a corner) | missed: 36.9 dB at tt nominal, -19.3 to 39.6 dB over the 40 mismatch samples (integ1_psrr, CI run, schematic); the bench and its x_eq method are built, but the record is dominated by charge that ngspice loses on the floating summing nodes at its default reltol, gone at 1e-4 (design notes, Whole modulator); pending |
+| DR-1 supply rejection measured offset times finite gain | closed-loop x_eq method | benches/integ1_psrr.sp (row integ1_psrr, 8 mismatch samples a corner) | missed: 36.9 dB at tt nominal, -19.3 to 39.6 dB over the 40 mismatch samples (integ1_psrr, CI run, schematic); the bench and its x_eq method are built; the nominal record shows charge that ngspice loses on the floating summing nodes at its default reltol (gone at 1e-4 in a scratch run), and why the mismatch samples spread so widely is not yet known (design notes, Whole modulator); pending |
 | DR-2 no loop can be broken inside a flat integrator | margins from the ports | benches/ota1_loop.sp, benches/ota2_loop.sp: steps and closed-loop responses from the ports, labelled estimates | met: every configuration at all five corners (ota1_loop, ota2_loop, schematic); figures are estimates, 76.3 deg a floor of the method |
 | DR-3 stability shown only in the integrating phase | worst of phase 1, phase 2 (and reset for CM) | the loop benches print one figure a configuration and the worst as the row's figure | met: pm_p1/pm_p2 and cm_pm_p1/p2/rst printed, worst taken (same runs) |
 | DR-4 reset across Ci turned the input pair off | reset ties summing nodes to VCMI, shorts OUTP to OUTN | integrators' reset switches; summing-node CM after release (run named in the README) | met: wakeup prints sum_cm_error_mv, integrator 1 summing-node CM against VCMI at the end of the first phase 1 after release: 0.65 to 1.0 mV at the five corners (wakeup, schematic) |
