@@ -1,14 +1,29 @@
-* integ1_psrr: supply rejection of integrator 1, in its loop (row integ1_psrr; design review DR-1)
+* integ1_psrr: supply rejection of integrator 1, in its loop (row integ1_psrr; design review DR-1, L-2, L-4)
 *
 * The whole macro runs at zero input (both inputs at 0.9 V through 1 kohm) with a 20 mV, 1 kHz sine on VDD.
-* After READY and 64 settling cycles, 256 cycles are taken: v1 = OUTP1 - OUTN1 sampled 20 ns before the end
-* of each phase 1 (v1 is held in phase 1 and moves in phase 2), and y (DOUT) in the same cycle, which is the
-* decision the following phase 2 integrates. Integrator 1's equivalent input is
+* The record starts 8 cycles after READY (L-4: the same figure as after 64) and holds 257 instants, one a
+* cycle, each placed from the phases: P1 is high in phase 1 (CLK high), where v1 = OUTP1 - OUTN1 is held; v1
+* moves in phase 2. Each instant is 100 to 110 ns before a falling edge of P1, found on the waveform (L-2: an
+* instant 9.5 ns before P1 fell read a wrong y), so about 100 ns before CLK falls and about 1.8 us after P1 rose.
+* The instant is taken down onto a 10 ns grid: ngspice hands a vector to a command ($&) with 6 significant
+* digits, which past 1 ms is 10 ns, and on the grid the time meas reads at is exactly the time recorded.
+* DOUT is valid from 150 ns after CLK rises to the next rise, so y read at that instant is the decision the
+* following phase 2 integrates.
+* For each instant the deck writes one row of psrr_record.txt in the run's folder ($SIGNOFF_DIR under signoff):
+*   n          the instant's index, 0 to 256
+*   t_rise     the rising edge of P1 that began this phase 1 (first rise after the previous fall)
+*   t_sample   the instant, t_fall - 100 ns taken down to the 10 ns grid
+*   t_clkf     the first falling edge of CLK (at the macro's pin) after the instant
+*   t_fall     the falling edge of P1 that ends this phase 1 (the (9+n)th after READY)
+*   v1         OUTP1 - OUTN1 at the instant (V)
+*   y          +1 when DOUT is above VDD/2 at the instant, else -1
+*   dout_frac  DOUT at the instant over the nominal VDD, for the post script's check that DOUT sat at a rail
+* Edges are the crossings of VDD/2 (the nominal VDD, read from the bench's load supply VDDL).
+* benches/psrr_post.py checks the record (length, margins, y, alignment) and computes from it
 *     x_eq[n] = (v1[n+1] - v1[n]) / a1 + y[n] * Vref,      a1 = 0.2, Vref = 1.2 V,
-* which keeps offset as DC and holds no quantisation noise. Its 1 kHz part (one DFT bin: 256 samples at
-* 256 kHz span one ripple period) against the 20 mV ripple is the input-referred rejection:
-*     psrr_db = 20 log10(20 mV / |X_eq(1 kHz)|),   v1_peak = max |v1[n]| over the record (V, differential).
-* The transient's devices are silent, so no noise enters x_eq; the sine's phase is arbitrary.
+*     psrr_db = 20 log10(20 mV / |X_eq(1 kHz)|),   |X_eq(1 kHz)| = 2 |sum x_eq[n] exp(-j 2 pi n / 256)| / 256,
+* and v1_peak, x_eq_1k_uv, xeq_dc_mv. The transient's devices are silent, so no noise enters x_eq; the
+* sine's phase is arbitrary.
 .param tclk=3.90625u
 
 VDD vdd 0 sin({vdd} 20m 1k)
@@ -33,55 +48,80 @@ XLD dout 0 0 vddl vddl dout_l sky130_fd_sc_hd__inv_1
 XLR ready 0 0 vddl vddl ready_l sky130_fd_sc_hd__inv_1
 .include $ROOT/benches/pulsdm_macro.spice
 
-* gear: trapezoidal integration left a slow drift in kit FET currents after steps (design notes).
+* reltol 1e-4 comes from signoff/pulsdm.toml ([spice] options), the same for every deck and corner.
+* gear: trapezoidal integration left a slow drift in kit FET currents after steps (design notes), and with
+* chgtol 1e-13 it kicked v1 by up to 189 uV where gear kicked 9 uV ("Known here", whole-core transients).
 * xtrtol=7: ngspice cuts trtol to 1 whenever XSPICE devices are present; here they are only the
 * sequencer's bridges, whose edges set their own breakpoints, so the default trtol of 7 is kept (2x faster).
-.options method=gear xtrtol=7
-.save v(dout) v(ready) v(xm.xcore.outp1) v(xm.xcore.outn1)
-.tran 100n {60u + 324*tclk} 0 1u
+* klu: the sparse solver that costs about 20 % less a timepoint here (this deck runs no .noise, which klu breaks).
+* chgtol=1e-13: a third fewer timepoints with the same phase-1 kick on v1 as 1e-14 (design notes, "Converged
+* tolerance": 2.2 uV at most over 40 cycles against 1.3 uV at reltol 1e-5).
+.options method=gear xtrtol=7 klu chgtol=1e-13
+.save v(vddl) v(clk) v(ready) v(dout) v(xm.xcore.p1) v(xm.xcore.outp1) v(xm.xcore.outn1)
+* Stop: EN rises at 10 us and the wakeup row allows 60 us to READY, so READY comes by 70 us; then
+* 8 settling cycles, 257 instants and 3 cycles of margin after the last one.
+.tran 100n {70u + 268*tclk} 0 1u
 
 .control
 set num_threads=1
+* A record left in this folder by an earlier run must not pass for this one's: the post script rejects this
+* header-only file, and wrdata below replaces it.
+echo "psrr_record.txt: not written, the run did not reach its end" > psrr_record.txt
 run
 let v1 = v(xm.xcore.outp1) - v(xm.xcore.outn1)
-meas tran tready when v(ready)=0.9 rise=1
-let tclkv = 3.90625e-6
-* READY rises just after a CLK rising edge; phase 1 of that cycle ends half a period later.
-let tstart = tready + 64*tclkv + 0.5*tclkv - 20e-9
+meas tran vddn find v(vddl) at=1u
+let vh = vddn/2
+meas tran tready when v(ready)=$&vh rise=1
+let nrec = 257
+let nskip = 8
+let rec_t_rise = vector(nrec)
+let rec_t_sample = vector(nrec)
+let rec_t_clkf = vector(nrec)
+let rec_t_fall = vector(nrec)
+let rec_v1 = vector(nrec)
+let rec_y = vector(nrec)
+let rec_dout = vector(nrec)
+* The falling edge of P1 that ends the phase 1 before the record's first.
+meas tran tfk when v(xm.xcore.p1)=$&vh fall=$&nskip td=$&tready
 let k = 0
-let vprev = 0
-let re = 0
-let im = 0
-let vpk = 0
-let xsum = 0
-while k < 257
-  let tk = tstart + k*tclkv
+while k < nrec
+  let tprev = tfk
+  let kf = nskip + 1 + k
+  meas tran tfk when v(xm.xcore.p1)=$&vh fall=$&kf td=$&tready
+  meas tran trk when v(xm.xcore.p1)=$&vh rise=1 td=$&tprev
+  let tk = 10e-9*floor((tfk - 100e-9)/10e-9)
+  meas tran tck when v(clk)=$&vh fall=1 td=$&tk
   meas tran v1k find v1 at=$&tk
-  if abs(v1k) > vpk
-    let vpk = abs(v1k)
-  end
-  if k > 0
-    let xe = (v1k - vprev)/0.2 + yprev*1.2
-    let ph = 2*pi*(k-1)/256
-    let re = re + xe*cos(ph)
-    let im = im - xe*sin(ph)
-    let xsum = xsum + xe
-  end
   meas tran dk find v(dout) at=$&tk
-  let yprev = -1
-  if dk > 0.9
-    let yprev = 1
+  let yk = -1
+  if dk > vh
+    let yk = 1
   end
-  let vprev = v1k
+  let rec_t_rise[k] = trk
+  let rec_t_sample[k] = tk
+  let rec_t_clkf[k] = tck
+  let rec_t_fall[k] = tfk
+  let rec_v1[k] = v1k
+  let rec_y[k] = yk
+  let rec_dout[k] = dk/vddn
   let k = k + 1
 end
-let x1k = 2*sqrt(re*re + im*im)/256
-let psrr_db = 20*log10(0.02/x1k)
-let xeq_dc_mv = 1000*xsum/256
-let x1k_uv = x1k*1e6
-echo "x_eq_1k_uv = $&x1k_uv"
-echo "xeq_dc_mv = $&xeq_dc_mv"
-echo "psrr_db = $&psrr_db"
-echo "v1_peak = $&vpk"
+* The record in a plot of its own, with the index as its scale, so wrdata writes one row an instant.
+set recplot = $curplot
+setplot new
+let n = vector({$recplot}.nrec)
+setscale n
+let t_rise = {$recplot}.rec_t_rise
+let t_sample = {$recplot}.rec_t_sample
+let t_clkf = {$recplot}.rec_t_clkf
+let t_fall = {$recplot}.rec_t_fall
+let v1 = {$recplot}.rec_v1
+let y = {$recplot}.rec_y
+let dout_frac = {$recplot}.rec_dout
+set wr_vecnames
+set wr_singlescale
+wrdata psrr_record.txt t_rise t_sample t_clkf t_fall v1 y dout_frac
+let t_ready_us = {$recplot}.tready*1e6
+echo "t_ready_us = $&t_ready_us"
 .endc
 .end

@@ -39,10 +39,15 @@ XLD dout 0 0 vddl vddl dout_l sky130_fd_sc_hd__inv_1
 XLR ready 0 0 vddl vddl ready_l sky130_fd_sc_hd__inv_1
 .include $ROOT/benches/pulsdm_macro.spice
 
-* gear: trapezoidal integration left a slow drift in kit FET currents after steps (design notes).
+* reltol 1e-4 comes from signoff/pulsdm.toml ([spice] options), the same for every deck and corner.
+* gear: trapezoidal integration left a slow drift in kit FET currents after steps (design notes), and with
+* chgtol 1e-13 it kicked v1 by up to 189 uV where gear kicked 9 uV ("Known here", whole-core transients).
 * xtrtol=7: ngspice cuts trtol to 1 whenever XSPICE devices are present; here they are only the
 * sequencer's bridges, whose edges set their own breakpoints, so the default trtol of 7 is kept (2x faster).
-.options method=gear xtrtol=7
+* klu: the sparse solver that costs about 20 % less a timepoint here (this deck runs no .noise, which klu breaks).
+* chgtol=1e-13: a third fewer timepoints with the same phase-1 kick on v1 as 1e-14 (design notes, "Converged
+* tolerance": 2.2 uV at most over 40 cycles against 1.3 uV at reltol 1e-5).
+.options method=gear xtrtol=7 klu chgtol=1e-13
 .save v(ready) i(vdd) v(clk)
 .tran 100n 362u 0 1u
 
