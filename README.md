@@ -40,39 +40,41 @@ specification is the product's specification.
 ## Results
 
 Every figure below is from the **schematic** (the xschem leaves and the hand-SPICE top, kit models, ngspice
-45): nothing is drawn or extracted yet. Each comes from `signoff sim signoff/pulsdm.toml BENCH --corner C`
-on 2026-12-23, and from CI's whole `signoff run` on a clean clone, which gave the same figures where both ran (the run named in the last column; the whole-core benches at the corner's own supply and
-temperature, `ipd` at 70 C as its row asks). "met" and "missed" are against the specification's limit (or
-the project's own budget where the row says so); "pending" rows are listed, with their reasons, in
-signoff/pending.
+45, reltol 1e-4 for every deck): nothing is drawn or extracted yet. Each comes from CI's whole `signoff run
+signoff/pulsdm.toml` on a clean clone (`bash .ci/run`), run CI_RUN_NAME, 2026-12-23, with the bench named
+in the last column; the whole-core benches run at the corner's own supply and temperature, `ipd` at 70 C as
+its row asks. "met" and "missed" are against the specification's limit (or the project's own budget where
+the row says so); "pending" rows are listed, with their reasons, in signoff/pending.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | state | run |
 |---|---|---|---|---|---|---|---|---|
-| function_tt: track_error at xdc -0.6, -0.3, 0, 0.3, 0.6 | <= 0.01 | 0.0102, 0.0070, 0, 0.0148, 0.0063 | | | | | missed at 0.3 and -0.6; the default-reltol charge loss on the floating summing nodes is the suspected cause (design notes); pending | dc_track |
-| function: track_error at xdc -0.5, 0.5 (worst) | <= 0.02 | 0.0156 | 0.0352 | 0.0078 | 0.0078 | 0.0078 | missed at ss_cold; pending | dc_track (CI run) |
-| idd_active (uA, xdc = 0) | <= 80 | 25.41 | | | | | met | dc_track |
-| ipd (nA, 70 C) | <= 200 | 4.86 | 4.18 | 4.18 | 7.00 | 7.00 | met | powerdown |
-| ipd_stretch (nA, 70 C) | <= 50 (stretch) | 4.86 | 4.18 | 4.18 | 7.00 | 7.00 | met | powerdown |
-| pd_clk_stopped_high (nA, 70 C; project row, second review case 1) | <= 200 | 0.53 | 0.40 | 0.40 | 1.12 | 1.12 | met | powerdown |
+| function_tt: track_error at xdc -0.6, -0.3, 0, 0.3, 0.6 | <= 0.01 | 0.0023, 0.0031, 0, 0.0031, 0.0023 | | | | | met | dc_track |
+| function: track_error at xdc -0.5, 0.5 | <= 0.02 | 0.0039, 0.0039 | 0, 0 | 0.0039, 0 | 0, 0 | 0, 0 | met | dc_track |
+| idd_active (uA, xdc = 0) | <= 80 | 25.42 | | | | | met | dc_track |
+| ipd (nA, 70 C; worst of CLK running, stopped high, stopped low) | <= 200 | 5.06 | 4.79 | 4.79 | 6.59 | 6.59 | met | powerdown |
+| ipd_stretch (nA, 70 C) | <= 50 (stretch) | 5.06 | 4.79 | 4.79 | 6.59 | 6.59 | met | powerdown |
+| pd_clk_stopped_high (nA, 70 C; project row, second review case 1) | <= 200 | 0.53 | 0.40 | 0.40 | 1.17 | 1.17 | met | powerdown |
 | wakeup (us) | <= 60 | 36.65 | 36.65 | 36.65 | 36.65 | 36.65 | met | wakeup |
-| wakeup_bias (%) | <= 2 | 0.0012 | 0.0009 | 0.0007 | 0.0015 | 0.0012 | met | wakeup |
-| wakeup cm_error_mv (DR-8 budget) | <= 20 | 7.6 | 7.7 | 6.6 | 9.1 | 8.0 | met | wakeup |
+| wakeup_bias (%) | <= 2 | 0.0010 | 0.0011 | 0.0007 | 0.0014 | 0.0012 | met | wakeup |
+| wakeup cm_error_mv (DR-8 budget) | <= 20 | 7.5 | 7.7 | 6.6 | 9.3 | 7.3 | met | wakeup |
+| wakeup sum_cm_error_mv (DR-4: summing-node CM against VCMI after the first phase 1) | | 0.61 | 1.34 | 1.02 | 0.51 | 1.04 | printed | wakeup |
 | bias_start (us) | <= 50 | 8.70 | 9.12 | 8.66 | 8.99 | 8.75 | met | bias_start |
 | ota1_gain (dB) | >= 60 | 76.5 | 75.4 | 76.1 | 76.8 | 77.3 | met on the schematic (the row asks the extracted block, which comes with the layout) | ota1_gain |
 | ota1_gain_swing (dB, project row, DR-9) | >= 60 | 74.2 | 72.1 | 65.7 | 75.9 | 75.4 | met | ota1_gain |
 | ota1_pm (deg, estimate from port steps) | >= 60 | >= 76.3 | >= 76.3 | >= 76.3 | >= 76.3 | >= 76.3 | met | ota1_loop |
 | ota1_cm_pm (deg, estimate) | >= 45 | 71.9 | 70.4 | 70.7 | 72.4 | 72.9 | met | ota1_loop |
 | ota2_pm (deg, estimate) | >= 60 | >= 76.3 | >= 76.3 | >= 76.3 | >= 76.3 | >= 76.3 | met | ota2_loop |
-| ota2_cm_pm (deg, estimate) | >= 45 | 72.8 | 72.1 | >= 76.3 | 71.7 | 72.1 | met | ota2_loop |
+| ota2_cm_pm (deg, estimate) | >= 45 | 72.7 | 72.1 | >= 76.3 | 71.7 | 72.1 | met | ota2_loop |
 | switch_ron (kohm, project row, DR-5) | <= 20 | 4.5 | 12.4 | 8.4 | 2.8 | 3.0 | met | switch_ron |
-| integ1_psrr (dB, worst of 8 mismatch samples a corner) | >= 55 | -0.3 | 0.2 | -10.2 | -19.3 | -10.7 | missed; the nominal record shows the default-reltol charge loss (design notes) and the mismatch spread is not yet understood, so these are not yet a measure of the circuit; pending | integ1_psrr (CI run) |
+| integ1_psrr (dB, 8 mismatch samples a corner: lowest, and samples with no figure) | >= 55 | PSRR_TT | PSRR_SSC | PSRR_SSH | PSRR_FFC | PSRR_FFH | PSRR_STATE | integ1_psrr |
 | sndr, sndr_stretch | >= 78, >= 84 | | | | | | not built; pending | model |
 | agreement | <= 0.02 | | | | | | not built; pending | agreement |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | 0, 0, >= 0, >= 0, 0 | | | | | | not built; pending | logic_bench, logic_reset, flow |
 
 The phase-margin figures are estimates taken from the ports (design review DR-2); the method cannot resolve a
-margin above about 76 deg, so ">= 76.3" is its floor, not a measurement. A nominal integ1_psrr run at tt (`--samples 0`) read 36.9 dB. The full sign-off run of CI
-prints every row at every corner with the same benches.
+margin above about 76 deg, so ">= 76.3" is its floor, not a measurement. The convergence of the decks at
+reltol 1e-4 against 1e-5, and the cost of a clock cycle, are in the design notes ("Converged tolerance",
+"Cost of a clock cycle").
 
 ## Set up and run
 

@@ -32,8 +32,8 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   3 pA/um); 0.45 nA (clkgen_check at ff_hot, schematic).
 - **A DAC select stuck on while the clock was gated, at ss_hot in the clock bench.** Cause: at reltol 1e-3
   a 1 ns step across a CLK edge flipped the DAC-enable latch in the solution, with nodes overshooting VDD;
-  no physical path does it. Fix: reltol 1e-4 in that deck. The whole-modulator decks run at the default
-  reltol; their figures (tracking, currents) showed no such event, but the risk is recorded here.
+  no physical path does it. Fix: reltol 1e-4 in that deck. Every deck now runs at reltol 1e-4 (Converged
+  tolerance, below).
 - **Non-overlap gap too long** (27 ns at tt, heading for 40 ns at ss). Fix: smaller delay capacitors;
   18.6, 24.4 and 37 ns at ff_hot, tt and ss_hot (clkgen_check, schematic).
 - **The clock bench ran more than four times slower with no step limit.** Fix: a 1 ns step limit.
@@ -84,20 +84,77 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   analog step to show a new output at its time plus a third of its delay; with the default 1 ns delay that
   breakpoint could fall before the step ngspice had already accepted, and the recovery asked Icarus to go
   back in time. Fix: delay = 10 ns on the co-simulated sequencer (its outputs are quasi-static controls).
-- **integ1_psrr reads 36.9 dB at tt (the specification asks 55 dB), and function_tt misses at two of its
-  five inputs at tt (0.0148 at xdc = 0.3 and 0.0102 at -0.6, against 0.01).** What was seen (scratch runs of
-  the same decks, build/work_top/psrr_dbg): integrator 1's equivalent input x_eq is not the smooth ripple
-  the DR-1 method expects but steps of about +-9 mV, with VDD held constant too; v1 holds through phase 2
-  but in some cycles loses a fixed 1.8 mV (9 fC on Ci1) in phase 1, always where integrator 2's sampling
-  pulls OTA1's outputs together by up to 0.3 V and OTA1's folding node swings next to its tail.
-  Cause, for the phase-1 loss: the simulator, not the circuit. The summing nodes float in phase 1, and at ngspice's default
-  reltol of 1e-3 each Newton solution of a large, fast excursion may be off by about 0.5 mV on them, which
-  a floating node keeps as lost charge. The same 100 us run at reltol = 1e-4 shows no phase-1 change of v1
-  in any cycle (0.00 mV in all ten, against -13.3, +1.9, -3.0 and -1.8 mV at 1e-3).
-  Fix, not yet made: reltol = 1e-4 in the whole-core benches. It doubles their cost (a 512-cycle run
-  from about 10 to about 20 minutes), and with 40 integ1_psrr runs and 16 dc_track runs that would take CI
-  past its two hours, so it comes with a cheaper core simulation (fewer clock-generator devices, a smaller
-  phase-1 kick on OTA1) in the next issue. That the tracking misses (function_tt at tt, function at
-  ss_cold: 0.0352 at xdc = 0.5) come from the same loss is likely but not shown: a dc_track run at
-  reltol 1e-4 was started and stopped unfinished to leave the cores to CI. The rows stay pending with
-  these figures; this is the first recorded attempt.
+- **integ1_psrr read 36.9 dB at tt (the specification asks 55 dB), and function_tt missed at two of its
+  five inputs at tt (0.0148 at xdc = 0.3 and 0.0102 at -0.6, against 0.01), in the first CI run at ngspice's
+  default reltol.** What was seen (scratch runs of the same decks): integrator 1's equivalent input x_eq was
+  not the smooth ripple the DR-1 method expects but steps of about +-9 mV, with VDD held constant too; v1
+  held through phase 2 but in some cycles lost a fixed 1.8 mV (9 fC on Ci1) in phase 1, where integrator 2's
+  sampling pulls OTA1's outputs hard. Cause: the simulator, not the circuit. The summing nodes float in
+  phase 1, and at reltol 1e-3 each Newton solution of a large, fast excursion may be off by about 0.5 mV on
+  them, which a floating node keeps as lost charge. Fix: reltol 1e-4 for every deck (below, "Converged
+  tolerance"); with it function_tt is met at all five inputs (`signoff sim signoff/pulsdm.toml dc_track
+  --corner tt --at xdc=X`, schematic: 0.0023, 0.0031, 0, 0.0031, 0.0023 at xdc -0.6, -0.3, 0, 0.3, 0.6) and
+  the nominal integ1_psrr reads 92.1 dB at tt. This was the first recorded attempt at function_tt; the second (converged decks) met it.
+
+## Converged tolerance (design review L-1, L-6)
+
+- **Setting.** reltol = 1e-4 is set once in signoff/pulsdm.toml ([spice] options) for every deck at every
+  corner. The whole-core decks add gear, xtrtol = 7, klu and chgtol = 1e-13.
+- **Shown converged against reltol 1e-5, outside CI, 2026-12-23** (scratch copies of the dc_track deck that
+  `signoff sim` wrote at tt and xdc = 0.3, the record cut to 40 cycles after READY, v1 and the phases saved;
+  the circuit with the clock generator as it now is; build/exp, not kept):
+
+  | run | options | kick on v1 across phase 1, max (rms), 42 cycles | x_eq mean, 43 cycles | x_eq spread (std) | time, accepted points |
+  |---|---|---|---|---|---|
+  | D | reltol 1e-4, gear, klu, chgtol 1e-13 (the decks' setting) | 2.21 uV (1.86) | 359.971 mV | 0.189 mV | 67 s, 15.2k |
+  | E | reltol 1e-5, gear, klu, default chgtol | 1.31 uV (1.23) | 359.965 mV | 0.201 mV | 207 s, 60.3k |
+
+  L-1's bounds: kick at most 10 uV (met, 2.2 uV; its sign follows v1, so it is the OTA's finite gain, not
+  lost charge: 1.8 mV at 1e-3); x_eq mean within 0.05 mV of the 1e-5 run (met, 0.006 mV); spread within 10 %
+  (met, 6 %). x_eq samples v1 100 ns before P1 falls and y at the same instant; at xdc = 0.3 the ideal
+  x_eq is 0.3 x 1.2 V = 360 mV.
+- **The integ1_psrr deck at two tolerances** (tt, nominal): at 1e-4 (`signoff sim signoff/pulsdm.toml
+  integ1_psrr --corner tt --samples 0`) |X_eq(1 kHz)| = 0.499 uV, psrr_db 92.05; at 1e-5 (a copy of the same
+  run folder with reltol 1e-5 and the default chgtol, build/conv/psrr_tt_1e-5, 18.9 minutes beside a CI run) |X_eq(1 kHz)| = 0.085 uV, psrr_db 107.5. The two
+  differ by 0.41 uV; L-6 asks agreement within 3.5 uV (met). Both are far below the 35.6 uV that 55 dB
+  allows; a figure near 90 dB at 1e-4 reads the simulation's floor rather than the circuit.
+- Bitstreams at two tolerances part after a few cycles (the loop is chaotic), so they are not compared.
+
+## Cost of a clock cycle (design review L-4)
+
+- **What failed.** At reltol 1e-4 a whole-core cycle cost about 1.7 times what it cost at 1e-3, which CI's
+  120-minute cut would not hold (the first CI run took 82 minutes at 1e-3).
+- **Where the time goes.** In a scratch run at 1e-4 (B below) 84 % of the timepoints fell in the 50 ns after
+  each CLK edge, in three bursts: 2 to 4 ns (the phase that opens), 24 to 28 ns (its delayed phase opens and
+  the other phase closes) and 40 to 44 ns (the other delayed phase closes, which at the CLK rise also kicks
+  OTA1 as integrator 2's sampling capacitor lands on v1). Device evaluation is 73 % of the time.
+- **Fix.** The delayed phases need their lag only where they open (bottom-plate sampling: the right-plate
+  switch opens first). In pulsdm_clkgen each delay chain's sharpening inverter became a NOR with its phase's
+  own N node (MS1cp/MS1cq/MS1cn/MS1cm, and the same for phase 2), so P1D rises with P1 and P2D (with the DAC
+  selects) rises with P2, and each falls 23 ns after its phase as before. One burst a CLK edge goes; the
+  non-overlap gap and the opening-edge lag are unchanged (clkgen_check at tt: non-overlap 24.5 ns, delayed
+  lag 23.0 ns, DAC selects 0.8 ns after P2D).
+- **Seconds per cycle**, scratch dc_track at tt, 57 cycles (wake included), three or four runs at once on
+  the 8-core machine:
+
+  | run | setting | points a cycle after READY | time |
+  |---|---|---|---|
+  | A | reltol 1e-3, old clock generator (the landed decks) | 195 | 70.6 s |
+  | B | reltol 1e-4, klu, chgtol 1e-13, old clock generator | 341 | 82.2 s |
+  | D | as B, delayed phases rise with their phase | 285 | 67.0 s |
+
+  A whole 512-cycle dc_track at tt (529 cycles from time zero) took 10.5 minutes with eight runs on the
+  eight cores: 1.19 s a cycle, under L-4's 1.4 s. The integ1_psrr record starts 8 cycles after READY instead
+  of 64 (L-4). CI's whole run: CI_WALL.
+
+## Supply-rejection record (design review L-2)
+
+- **What failed.** The deck's sampling instant (READY plus 64.5 periods less 20 ns) fell 9.5 ns before P1
+  fell, and one wrong y puts 18.75 mV into the 1 kHz bin.
+- **Fix.** The deck finds each falling edge of P1 on the waveform and takes v1 and DOUT 100 to 110 ns before
+  it (on a 10 ns grid: ngspice passes a vector to meas with 6 significant digits), writes the record to its
+  run folder, and benches/psrr_post.py checks it (length, margins from the edges, DOUT at a rail, one period
+  between instants, x_eq within 0.1 V of its mean, which a flipped or slipped y breaks) before it computes
+  psrr_db. tests/test_psrr_post.py: a synthetic record from an ideal loop with a known ripple gives 40, 55,
+  62 and 75 dB within 0.1 dB; a flipped y, a slip either way, one wrong y, a short or garbled record, an
+  instant 20 ns before an edge and a skipped phase all fail.

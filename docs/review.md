@@ -1,7 +1,8 @@
 # pulsdm review table
 
 One line for each finding of the design review of the plan (DR-1 to DR-9, held before any circuit
-existed) and of the second review of the plan (cases numbered R2-n), with the test or run that
+existed), of the second review of the plan (cases numbered R2-n), and of the review of the first whole
+circuit (L-1 to L-8), with the test or run that
 answers it and its state. "Met" means the named run shows it at the corners named; figures are in the
 README's results table with the run that made them.
 
@@ -17,3 +18,11 @@ README's results table with the run that made them.
 | DR-8 READY could rise on an unsettled modulator | 2 + N cycles cover bias, VOCM, VCMI, output CMs | benches/wakeup.sp prints wake_us, bias_error_pct, cm_error_mv | met: wake_us 36.65, bias_error_pct <= 0.0015, cm_error_mv <= 9.1 at the five corners (wakeup, schematic) |
 | DR-9 swing budget ignored the CM allowance | gain >= 60 dB over +-0.40 V around the actual CM | benches/ota1_gain.sp prints gain_swing_db beside dc_gain_db | met: gain_swing_db 65.7 (ss_hot) to 75.9 dB over the five corners (ota1_gain, schematic; project row ota1_gain_swing) |
 | R2-1 power-down with CLK already stopped high left the comparator strobed | PD overrides the latched clock enable; bench stops CLK high before EN falls | pulsdm_clkgen (PD clears the enable latch asynchronously, CLKC low); benches/powerdown.sp case A (project row pd_clk_stopped_high) | met: ipd_stop_high_na 0.40 to 1.12 nA at 70 C over the five corners (powerdown case A, schematic) |
+| L-1 whole-core figures measured the simulator | reltol 1e-4 or tighter on every deck with a floating node, shown converged against 1e-5 | signoff/pulsdm.toml [spice] options = "reltol=1e-4" for every deck; scratch runs D (1e-4) and E (1e-5) of the dc_track deck and the integ1_psrr deck at both tolerances (design notes, "Converged tolerance") | met: kick on v1 across phase 1 at most 2.2 uV (bound 10 uV), x_eq mean 0.006 mV apart (bound 0.05 mV), spread 6 % apart (bound 10 %) (scratch runs D and E at tt, schematic) |
+| L-2 integ1_psrr read near 0 dB under mismatch | converged tolerance; instants from the phases with 50 ns margin; x_eq arithmetic in a post script with tests | benches/integ1_psrr.sp (instants 100 to 110 ns before each P1 fall), benches/psrr_post.py, tests/test_psrr_post.py (20 cases) | L2_STATE |
+| L-3 leaf schematics written by a program | .sch files are the sources, drawn by hand, each redraw proven equal by netgen | xschem/gen removed; L3_RUN | L3_STATE |
+| L-4 CI would not fit at the right tolerance | whole CI within 90 minutes, a cycle at most 1.4 s with eight runs on eight cores | delayed phases rise with their phase in pulsdm_clkgen (one switching burst a CLK edge less), klu, chgtol 1e-13, psrr record 8 cycles after READY (design notes, "Cost of a clock cycle") | L4_STATE |
+| L-5 model fault could not move sndr once integ1 is extracted | one patch to schematic and layout script alike | not built: the model and the layout come later (pending keys model, model_fault, integ1_layout) | open |
+| L-6 convergence proof looser than the rejection limit | \|X_eq(1 kHz)\| at 1e-4 within 3.5 uV of 1e-5 | the integ1_psrr deck at tt at 1e-4 and at 1e-5 (design notes, "Converged tolerance") | met: 0.499 against 0.085 uV, 0.41 uV apart (tt, nominal, schematic) |
+| L-7 extracted integ1 would hide probed inner nets | layout labels every probed net; a test checks it | not built: comes with integ1's layout (pending key integ1_layout) | open |
+| L-8 SNDR estimate test is expected to miss | listed miss with both figures | not built: comes with the SNDR code (pending key sndr_code) | open |
