@@ -41,7 +41,9 @@ XLR ready 0 0 vddl vddl ready_l sky130_fd_sc_hd__inv_1
 * sequencer's bridges, whose edges set their own breakpoints, so the default trtol of 7 is kept (2x faster).
 * klu: the sparse solver that costs about 20 % less a timepoint here (this deck runs no .noise, which klu breaks).
 * chgtol=1e-13: a third fewer timepoints with the same phase-1 kick on v1 as 1e-14 (design notes, "Converged
-* tolerance": 2.2 uV at most over 40 cycles against 1.3 uV at reltol 1e-5).
+* tolerance": 2.2 uV at most over 40 cycles against 1.3 uV at reltol 1e-5). It also accepted, about once in
+* 2,500 cycles, a step in which the comparator's SR latch flipped with its inputs held (design notes, "Latch
+* flips in the solver"); the default chgtol costs 65 % more a cycle, past CI's budget, so it stays for now.
 .options method=gear xtrtol=7 klu chgtol=1e-13
 .save v(en) v(ready) v(xm.xcore.vocm) v(xm.xcore.vcmi) v(xm.xcore.outp1) v(xm.xcore.outn1)
 + v(xm.xcore.outp2) v(xm.xcore.outn2) @m.xm.xcore.xbias.xmpo1.msky130_fd_pr__pfet_01v8[id]

@@ -147,6 +147,32 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   eight cores: 1.19 s a cycle, under L-4's 1.4 s. The integ1_psrr record starts 8 cycles after READY instead
   of 64 (L-4). CI's whole run: CI_WALL.
 
+## Latch flips in the solver
+
+- **What failed.** In the first CI run on the converged decks (clean clone, commit 2f808e7), 4 of the 40
+  integ1_psrr samples (tt 7, ss_hot 2 and 6, ff_hot 8) gave no figure: the post script rejected their
+  records, since in one to three cycles x_eq stood 2.39 V from its mean, that is, the DAC integrated the
+  opposite of the y read from DOUT. The other 36 read 66.2 to 97.1 dB.
+- **What was seen.** tt sample 7 rerun from its own run folder with more nodes saved (build/dbg/tt7) gave the
+  same record bit for bit. In cycle 237 the comparator decided y = +1 at the strobe, DOUT and the DAC select
+  DACP followed, and 2.23 us after P1 rose, in the middle of phase 2, with CLKC low and both SR inputs (SB,
+  RB) held at VDD, Q went from 1.80 V to 0.016 V and QB from 0 to 1.75 V within one accepted 4.7 ns step
+  (after steps of 20 to 55 ns): the DAC then switched to the other reference. A real flip would pass through
+  the NAND gates' switching and be resolved with short steps; nothing drives the latch there.
+- **Cause, as far as shown.** The step control, not the circuit: the same run stopped 0.23 us before that
+  phase 2 and resumed (which changes the step sequence and nothing else) had no flip, and its record read
+  93.7 dB; so did the same with chgtol set back to 1e-14 at the stop (93.5 dB). A plausible mechanism is that
+  with chgtol = 1e-13 (and trtol 7) the local-truncation check cannot see a rail-to-rail jump of a node of a
+  few tens of fF (about 50 fC), so a Newton solution that lands in the latch's other state is accepted. This
+  is not proven: the flip is rare (about once in 2,500 cycles) and a run at another setting follows another
+  trajectory, so one clean rerun shows nothing about the setting.
+- **Fix, not yet made.** The default chgtol (1e-14) costs 65 % more a cycle (scratch run F, 40 cycles at tt:
+  111 s and 529 points a cycle against 67 s and 285 for D; kick 1.9 uV, x_eq 359.960 mV, spread 0.192 mV),
+  which would take CI to about 90 minutes. The integ1_psrr row stays pending with these figures; the post
+  script keeps refusing such records rather than printing a wrong figure. dc_track, wakeup and powerdown use
+  the same setting: one such flip would move a 512-cycle track_error by 0.004, which every function figure
+  would still meet, but it is not excluded. First recorded attempt for integ1_psrr on the converged decks.
+
 ## Supply-rejection record (design review L-2)
 
 - **What failed.** The deck's sampling instant (READY plus 64.5 periods less 20 ns) fell 9.5 ns before P1
@@ -158,3 +184,17 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   psrr_db. tests/test_psrr_post.py: a synthetic record from an ideal loop with a known ripple gives 40, 55,
   62 and 75 dB within 0.1 dB; a flipped y, a slip either way, one wrong y, a short or garbled record, an
   instant 20 ns before an edge and a skipped phase all fail.
+
+## Schematics drawn by hand (design review L-3)
+
+- **What failed.** The five leaf schematics were written by a program (xschem/gen) that put each device on
+  an eight-column grid in list order, joined by labels only; none read as a circuit.
+- **Fix, in part.** The writer is removed and the .sch files are the sources. pulsdm_comp, pulsdm_bias and
+  pulsdm_integ1 are redrawn by hand (supplies top and bottom, signal left to right, halves mirrored, stacks
+  aligned, wires inside each stage, labels for phases and biases, each size and reason beside its device).
+  Each redraw is proven equal to the netlist before it: netgen (`netgen -batch lvs` with the kit's
+  sky130A_setup.tcl) gives "Circuits match uniquely" for all three, and the sorted netlist lines are
+  identical (run 2026-12-23 against the netlists of commit 2f808e7; logs in build/redraw, not kept). The
+  pictures were rendered with xschem's SVG export and rsvg-convert and looked at. pulsdm_integ2 and
+  pulsdm_clkgen are still as the writer placed them (pending key schematic_redraw).
+
