@@ -32,7 +32,9 @@ ngspice with its wake-up sequencer (SystemVerilog) co-simulated through d_cosim.
 ```
 
 Leaves (xschem, one block a file, under xschem/): pulsdm_bias, pulsdm_integ1, pulsdm_integ2,
-pulsdm_comp, pulsdm_clkgen. The analog core above them is hand SPICE (spice/pulsdm_top.spice), with
+pulsdm_comp, pulsdm_clkgen; bias, comparator and integrator 1 are drawn by hand, integrator 2 and the clock
+generator still stand as a former schematic writer placed them (a grid joined by labels), and are listed in
+signoff/pending until redrawn. The analog core above them is hand SPICE (spice/pulsdm_top.spice), with
 estimated wire loads between blocks; the sequencer is rtl/pulsdm_seq.sv. Benches are plain ngspice decks
 under benches/. The plan, ports and budgets are in the project's architecture document; the
 specification is the product's specification.
@@ -41,21 +43,21 @@ specification is the product's specification.
 
 Every figure below is from the **schematic** (the xschem leaves and the hand-SPICE top, kit models, ngspice
 45, reltol 1e-4 for every deck): nothing is drawn or extracted yet. Each comes from CI's whole `signoff run
-signoff/pulsdm.toml` on a clean clone (`bash .ci/run`), run CI_RUN_NAME, 2026-12-23, with the bench named
+signoff/pulsdm.toml` on a clean clone (`bash .ci/run`), run of commit bbbeee6 on 2026-12-23 (61 minutes; it ended SIGNOFF FAIL only because the planted bias fault's patch no longer applied to the redrawn bias schematic, since rewritten; see below), with the bench named
 in the last column; the whole-core benches run at the corner's own supply and temperature, `ipd` at 70 C as
 its row asks. "met" and "missed" are against the specification's limit (or the project's own budget where
 the row says so); "pending" rows are listed, with their reasons, in signoff/pending.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | state | run |
 |---|---|---|---|---|---|---|---|---|
-| function_tt: track_error at xdc -0.6, -0.3, 0, 0.3, 0.6 | <= 0.01 | 0.0023, 0.0031, 0, 0.0031, 0.0023 | | | | | met | dc_track |
-| function: track_error at xdc -0.5, 0.5 | <= 0.02 | 0.0039, 0.0039 | 0, 0 | 0.0039, 0 | 0, 0 | 0, 0 | met | dc_track |
+| function_tt: track_error at xdc -0.6, -0.3, 0, 0.3, 0.6 | <= 0.01 | 0.0023, 0.0031, 0.0039, 0.0070, 0.0023 | | | | | met | dc_track |
+| function: track_error at xdc -0.5, 0.5 | <= 0.02 | 0.0039, 0.0039 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met | dc_track |
 | idd_active (uA, xdc = 0) | <= 80 | 25.42 | | | | | met | dc_track |
-| ipd (nA, 70 C; worst of CLK running, stopped high, stopped low) | <= 200 | 5.06 | 4.79 | 4.79 | 6.59 | 6.59 | met | powerdown |
-| ipd_stretch (nA, 70 C) | <= 50 (stretch) | 5.06 | 4.79 | 4.79 | 6.59 | 6.59 | met | powerdown |
-| pd_clk_stopped_high (nA, 70 C; project row, second review case 1) | <= 200 | 0.53 | 0.40 | 0.40 | 1.17 | 1.17 | met | powerdown |
+| ipd (nA, 70 C; worst of CLK running, stopped high, stopped low) | <= 200 | 5.41 | 21.6 | 21.6 | 6.54 | 6.54 | met | powerdown |
+| ipd_stretch (nA, 70 C) | <= 50 (stretch) | 5.41 | 21.6 | 21.6 | 6.54 | 6.54 | met | powerdown |
+| pd_clk_stopped_high (nA, 70 C; project row, second review case 1) | <= 200 | 0.52 | 0.40 | 0.40 | 1.14 | 1.14 | met | powerdown |
 | wakeup (us) | <= 60 | 36.65 | 36.65 | 36.65 | 36.65 | 36.65 | met | wakeup |
-| wakeup_bias (%) | <= 2 | 0.0010 | 0.0011 | 0.0007 | 0.0014 | 0.0012 | met | wakeup |
+| wakeup_bias (%) | <= 2 | 0.0010 | 0.0010 | 0.0007 | 0.0014 | 0.0012 | met | wakeup |
 | wakeup cm_error_mv (DR-8 budget) | <= 20 | 7.5 | 7.7 | 6.6 | 9.3 | 7.3 | met | wakeup |
 | wakeup sum_cm_error_mv (DR-4: summing-node CM against VCMI after the first phase 1) | | 0.61 | 1.34 | 1.02 | 0.51 | 1.04 | printed | wakeup |
 | bias_start (us) | <= 50 | 8.70 | 9.12 | 8.66 | 8.99 | 8.75 | met | bias_start |
@@ -66,7 +68,7 @@ the row says so); "pending" rows are listed, with their reasons, in signoff/pend
 | ota2_pm (deg, estimate) | >= 60 | >= 76.3 | >= 76.3 | >= 76.3 | >= 76.3 | >= 76.3 | met | ota2_loop |
 | ota2_cm_pm (deg, estimate) | >= 45 | 72.7 | 72.1 | >= 76.3 | 71.7 | 72.1 | met | ota2_loop |
 | switch_ron (kohm, project row, DR-5) | <= 20 | 4.5 | 12.4 | 8.4 | 2.8 | 3.0 | met | switch_ron |
-| integ1_psrr (dB, 8 mismatch samples a corner: lowest, and samples with no figure) | >= 55 | PSRR_TT | PSRR_SSC | PSRR_SSH | PSRR_FFC | PSRR_FFH | PSRR_STATE | integ1_psrr |
+| integ1_psrr (dB, 8 mismatch samples a corner: lowest, and samples with no figure) | >= 55 | 72.9 (1 of 8 no figure) | 72.3 (3 no figure) | 78.5 (5 no figure) | 70.9 | 74.2 | 31 of 40 samples met; 9 records refused by the post script after a latch flip in the solver (design notes); pending | integ1_psrr |
 | sndr, sndr_stretch | >= 78, >= 84 | | | | | | not built; pending | model |
 | agreement | <= 0.02 | | | | | | not built; pending | agreement |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | 0, 0, >= 0, >= 0, 0 | | | | | | not built; pending | logic_bench, logic_reset, flow |

@@ -145,7 +145,7 @@ sky130A) unless a line says otherwise, and name the run that gave them.
 
   A whole 512-cycle dc_track at tt (529 cycles from time zero) took 10.5 minutes with eight runs on the
   eight cores: 1.19 s a cycle, under L-4's 1.4 s. The integ1_psrr record starts 8 cycles after READY instead
-  of 64 (L-4). CI's whole run: CI_WALL.
+  of 64 (L-4). CI's whole run on a clean clone took 55 minutes (commit 2f808e7) and 61 minutes (commit bbbeee6).
 
 ## Latch flips in the solver
 
@@ -198,3 +198,11 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   pictures were rendered with xschem's SVG export and rsvg-convert and looked at. pulsdm_integ2 and
   pulsdm_clkgen are still as the writer placed them (pending key schematic_redraw).
 
+
+## Planted fault after the bias redraw
+
+- **What failed.** CI of commit bbbeee6 ended SIGNOFF FAIL: the bias start-up fault's patch was written
+  against the old, program-placed bias schematic and no longer applied to the hand-drawn one.
+- **Fix.** tests/faults/bias_startup_gate.patch rewritten for the new drawing (the wire from X to MS1's gate
+  becomes a VNB label); applied by hand to a copy, the netlist shows MS1's gate on VNB. signoff's fault check
+  was not rerun to its end before the session closed, so the caught fault is not yet shown on this patch.
