@@ -1,7 +1,10 @@
 # pulsdm: netlists, one-bench simulation, tests and sign-off.
 #   make netlist            xschem leaves -> build/xschem/<cell>.spice
 #   make sim BENCH=dc_track [CORNER=tt]   one bench at one corner through signoff
-#   make test               the README's test command: build, pytest, whole sign-off
+#   make test               the README's test command: build, pytest, whole sign-off of both configurations
+#   make layout             integ1 drawn by layout/pulsdm_integ1.tcl -> build/layout/pulsdm_integ1.mag, .gds
+#   make layout-png         docs/integ1_layout.png from that GDS (layout/plot_layout.py)
+#   make crossings          each block's shortest bench at the crossing corners (sweeps/crossings.toml; not in CI)
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -10,8 +13,10 @@ NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 BENCH      ?= dc_track
 CORNER     ?= tt
 PYTHON     ?= python3
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist rtl sim test pytest signoff clean
+.PHONY: all netlist rtl sim test pytest signoff clean crossings
 
 all: netlist rtl
 
@@ -32,16 +37,23 @@ build/rtl/pulsdm_seq.vvp: rtl/pulsdm_seq.sv rtl/pulsdm_seq_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s pulsdm_seq_cosim rtl/pulsdm_seq_cosim.sv rtl/pulsdm_seq.sv
 
-sim: netlist rtl
+sim: netlist rtl layout
 	signoff sim signoff/pulsdm.toml $(BENCH) --corner $(CORNER)
 
-pytest: netlist rtl
+pytest: netlist rtl layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist rtl
-	signoff run signoff/pulsdm.toml
+# Both configurations in signoff/: integ1 drawn (drc, lvs, pex, its own row), then the whole modulator.
+# Each verdict is kept; the target fails if either run fails.
+signoff: netlist rtl layout
+	signoff run signoff/integ1.toml; a=$$?; signoff run signoff/pulsdm.toml; b=$$?; \
+	  echo "signoff: integ1.toml exit $$a, pulsdm.toml exit $$b"; test $$a -eq 0 -a $$b -eq 0
 
-test: netlist rtl pytest signoff
+test: netlist rtl layout pytest signoff
+
+# Crossing corners (design review: corners beyond the five of sign-off); docs/corners.md keeps the table.
+crossings: netlist rtl
+	signoff run sweeps/crossings.toml --out build/crossings -j $${CROSSINGS_JOBS:-4} | tee build/crossings.log
 
 clean:
 	rm -rf build
@@ -54,3 +66,15 @@ run: netlist rtl
 	signoff sim signoff/pulsdm.toml dc_track --corner tt --at xdc=$(XDC) --out build/run_dc_track \
 	  | tee build/run_dc_track.log
 	@grep -hE '^(mean_y|track_error|idd_ua) = ' build/run_dc_track/spec/dc_track/*/run.log
+
+# integ1 as drawn: one Magic Tcl script paints every device, the capacitor array and every route (about 1 s).
+.PHONY: layout layout-png
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pulsdm_integ1.tcl </dev/null
+	@test -s build/layout/pulsdm_integ1.mag && test -s build/layout/pulsdm_integ1.gds \
+	  || { echo "magic wrote no build/layout/pulsdm_integ1.mag/.gds"; exit 1; }
+
+# The layout picture in docs/ (KLayout's Python module, which $(PYTHON_EXE) has).
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/pulsdm_integ1.gds docs/integ1_layout.png

@@ -4,8 +4,9 @@ pulsdm_comp check: decision time at 1 mV, offset and hysteresis from input ramps
 * X1: real strobe timing (256 kHz, CLKC high in the first half, as P1), +-1 mV alternating each cycle:
 *     decision time through the SR latch, kickback on the inputs, current while decided and while precharged.
 * X2: fine ramp -2 mV to +2 mV and back (0.04 mV a strobe, 10 MHz strobe): offset and hysteresis, nominal circuit.
-* X3: coarse ramp -50 mV to +50 mV and back (2 mV a strobe, 10 MHz strobe): offset and hysteresis in the
-*     fixed-seed mismatch loop at the end (the kit's mismatch switched on by alterparam, seeds 101 to 100+nmc).
+* X3: coarse ramp -50 mV to +50 mV and back (2 mV a strobe, 10 MHz strobe): offset and hysteresis wide enough
+*     for a mismatch sample (offset_mv, hyst_mv); the samples are signoff's fixed-seed draws (row comp_offset in
+*     signoff/pulsdm.toml), one a run, so the deck holds no seed of its own.
 * The 10 MHz strobe leaves 50 ns of precharge instead of 1.9 us: memory (hysteresis) is overstated, not hidden.
 * The regenerating latch needs small time steps to resolve a sub-mV input: reltol 1e-4 and a 0.2 ns step limit
 * (checked against 0.02 ns: same thresholds on a 0.04 mV grid; without a limit decisions at 1 mV came out wrong).
@@ -78,7 +79,6 @@ C3QB qb3 vss 20f
 
 .control
 set num_threads=1
-setseed 1
 save v(clkc1) v(q1) v(inp1) v(inn1) v(inp1s) v(inn1s) i(vdd1) v(q2) v(q3)
 tran 0.1n 24.5u 0 0.2n
 let vh = const.vdd/2
@@ -150,359 +150,8 @@ echo "iavg_na = $&r_ia"
 echo "offset_nom_mv = $&r_off"
 echo "hyst_nom_mv = $&r_hys"
 echo "offset_nom_coarse_mv = $&r_offc"
-* ---- mismatch: fixed seeds 101 to 120, the kit's *_mm statistics on (alterparam), circuit re-sourced each time.
-* Sums live in the const plot, which outlives each run's plot. Written out (no loop) so each seed is literal.
-setplot const
-let s1 = 0
-let s2 = 0
-let hmax = 0
-let nmc = 20
-alterparam MC_MM_SWITCH=1
-setseed 101
-mc_source
-save v(q3)
-tran 0.1n 10.3u 0 0.2n
-let vhh = const.vdd/2
-meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
-meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
-let ts = floor((tu3-50n)/100n)*100n+50n
-let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
-let ts = floor((td3-50n)/100n)*100n+50n
-let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
-let r1 = 1e3*(vu3+vd3)/2
-let r2 = 1e3*(vu3-vd3)
-echo "mc_sample seed 101 offset_mv $&r1 hyst_mv $&r2"
-let const.s1 = const.s1 + r1
-let const.s2 = const.s2 + r1*r1
-let const.hmax = max(const.hmax, abs(r2))
-setseed 102
-mc_source
-save v(q3)
-tran 0.1n 10.3u 0 0.2n
-let vhh = const.vdd/2
-meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
-meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
-let ts = floor((tu3-50n)/100n)*100n+50n
-let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
-let ts = floor((td3-50n)/100n)*100n+50n
-let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
-let r1 = 1e3*(vu3+vd3)/2
-let r2 = 1e3*(vu3-vd3)
-echo "mc_sample seed 102 offset_mv $&r1 hyst_mv $&r2"
-let const.s1 = const.s1 + r1
-let const.s2 = const.s2 + r1*r1
-let const.hmax = max(const.hmax, abs(r2))
-setseed 103
-mc_source
-save v(q3)
-tran 0.1n 10.3u 0 0.2n
-let vhh = const.vdd/2
-meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
-meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
-let ts = floor((tu3-50n)/100n)*100n+50n
-let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
-let ts = floor((td3-50n)/100n)*100n+50n
-let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
-let r1 = 1e3*(vu3+vd3)/2
-let r2 = 1e3*(vu3-vd3)
-echo "mc_sample seed 103 offset_mv $&r1 hyst_mv $&r2"
-let const.s1 = const.s1 + r1
-let const.s2 = const.s2 + r1*r1
-let const.hmax = max(const.hmax, abs(r2))
-setseed 104
-mc_source
-save v(q3)
-tran 0.1n 10.3u 0 0.2n
-let vhh = const.vdd/2
-meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
-meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
-let ts = floor((tu3-50n)/100n)*100n+50n
-let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
-let ts = floor((td3-50n)/100n)*100n+50n
-let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
-let r1 = 1e3*(vu3+vd3)/2
-let r2 = 1e3*(vu3-vd3)
-echo "mc_sample seed 104 offset_mv $&r1 hyst_mv $&r2"
-let const.s1 = const.s1 + r1
-let const.s2 = const.s2 + r1*r1
-let const.hmax = max(const.hmax, abs(r2))
-setseed 105
-mc_source
-save v(q3)
-tran 0.1n 10.3u 0 0.2n
-let vhh = const.vdd/2
-meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
-meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
-let ts = floor((tu3-50n)/100n)*100n+50n
-let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
-let ts = floor((td3-50n)/100n)*100n+50n
-let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
-let r1 = 1e3*(vu3+vd3)/2
-let r2 = 1e3*(vu3-vd3)
-echo "mc_sample seed 105 offset_mv $&r1 hyst_mv $&r2"
-let const.s1 = const.s1 + r1
-let const.s2 = const.s2 + r1*r1
-let const.hmax = max(const.hmax, abs(r2))
-setseed 106
-mc_source
-save v(q3)
-tran 0.1n 10.3u 0 0.2n
-let vhh = const.vdd/2
-meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
-meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
-let ts = floor((tu3-50n)/100n)*100n+50n
-let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
-let ts = floor((td3-50n)/100n)*100n+50n
-let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
-let r1 = 1e3*(vu3+vd3)/2
-let r2 = 1e3*(vu3-vd3)
-echo "mc_sample seed 106 offset_mv $&r1 hyst_mv $&r2"
-let const.s1 = const.s1 + r1
-let const.s2 = const.s2 + r1*r1
-let const.hmax = max(const.hmax, abs(r2))
-setseed 107
-mc_source
-save v(q3)
-tran 0.1n 10.3u 0 0.2n
-let vhh = const.vdd/2
-meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
-meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
-let ts = floor((tu3-50n)/100n)*100n+50n
-let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
-let ts = floor((td3-50n)/100n)*100n+50n
-let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
-let r1 = 1e3*(vu3+vd3)/2
-let r2 = 1e3*(vu3-vd3)
-echo "mc_sample seed 107 offset_mv $&r1 hyst_mv $&r2"
-let const.s1 = const.s1 + r1
-let const.s2 = const.s2 + r1*r1
-let const.hmax = max(const.hmax, abs(r2))
-setseed 108
-mc_source
-save v(q3)
-tran 0.1n 10.3u 0 0.2n
-let vhh = const.vdd/2
-meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
-meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
-let ts = floor((tu3-50n)/100n)*100n+50n
-let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
-let ts = floor((td3-50n)/100n)*100n+50n
-let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
-let r1 = 1e3*(vu3+vd3)/2
-let r2 = 1e3*(vu3-vd3)
-echo "mc_sample seed 108 offset_mv $&r1 hyst_mv $&r2"
-let const.s1 = const.s1 + r1
-let const.s2 = const.s2 + r1*r1
-let const.hmax = max(const.hmax, abs(r2))
-setseed 109
-mc_source
-save v(q3)
-tran 0.1n 10.3u 0 0.2n
-let vhh = const.vdd/2
-meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
-meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
-let ts = floor((tu3-50n)/100n)*100n+50n
-let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
-let ts = floor((td3-50n)/100n)*100n+50n
-let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
-let r1 = 1e3*(vu3+vd3)/2
-let r2 = 1e3*(vu3-vd3)
-echo "mc_sample seed 109 offset_mv $&r1 hyst_mv $&r2"
-let const.s1 = const.s1 + r1
-let const.s2 = const.s2 + r1*r1
-let const.hmax = max(const.hmax, abs(r2))
-setseed 110
-mc_source
-save v(q3)
-tran 0.1n 10.3u 0 0.2n
-let vhh = const.vdd/2
-meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
-meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
-let ts = floor((tu3-50n)/100n)*100n+50n
-let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
-let ts = floor((td3-50n)/100n)*100n+50n
-let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
-let r1 = 1e3*(vu3+vd3)/2
-let r2 = 1e3*(vu3-vd3)
-echo "mc_sample seed 110 offset_mv $&r1 hyst_mv $&r2"
-let const.s1 = const.s1 + r1
-let const.s2 = const.s2 + r1*r1
-let const.hmax = max(const.hmax, abs(r2))
-setseed 111
-mc_source
-save v(q3)
-tran 0.1n 10.3u 0 0.2n
-let vhh = const.vdd/2
-meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
-meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
-let ts = floor((tu3-50n)/100n)*100n+50n
-let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
-let ts = floor((td3-50n)/100n)*100n+50n
-let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
-let r1 = 1e3*(vu3+vd3)/2
-let r2 = 1e3*(vu3-vd3)
-echo "mc_sample seed 111 offset_mv $&r1 hyst_mv $&r2"
-let const.s1 = const.s1 + r1
-let const.s2 = const.s2 + r1*r1
-let const.hmax = max(const.hmax, abs(r2))
-setseed 112
-mc_source
-save v(q3)
-tran 0.1n 10.3u 0 0.2n
-let vhh = const.vdd/2
-meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
-meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
-let ts = floor((tu3-50n)/100n)*100n+50n
-let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
-let ts = floor((td3-50n)/100n)*100n+50n
-let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
-let r1 = 1e3*(vu3+vd3)/2
-let r2 = 1e3*(vu3-vd3)
-echo "mc_sample seed 112 offset_mv $&r1 hyst_mv $&r2"
-let const.s1 = const.s1 + r1
-let const.s2 = const.s2 + r1*r1
-let const.hmax = max(const.hmax, abs(r2))
-setseed 113
-mc_source
-save v(q3)
-tran 0.1n 10.3u 0 0.2n
-let vhh = const.vdd/2
-meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
-meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
-let ts = floor((tu3-50n)/100n)*100n+50n
-let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
-let ts = floor((td3-50n)/100n)*100n+50n
-let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
-let r1 = 1e3*(vu3+vd3)/2
-let r2 = 1e3*(vu3-vd3)
-echo "mc_sample seed 113 offset_mv $&r1 hyst_mv $&r2"
-let const.s1 = const.s1 + r1
-let const.s2 = const.s2 + r1*r1
-let const.hmax = max(const.hmax, abs(r2))
-setseed 114
-mc_source
-save v(q3)
-tran 0.1n 10.3u 0 0.2n
-let vhh = const.vdd/2
-meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
-meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
-let ts = floor((tu3-50n)/100n)*100n+50n
-let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
-let ts = floor((td3-50n)/100n)*100n+50n
-let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
-let r1 = 1e3*(vu3+vd3)/2
-let r2 = 1e3*(vu3-vd3)
-echo "mc_sample seed 114 offset_mv $&r1 hyst_mv $&r2"
-let const.s1 = const.s1 + r1
-let const.s2 = const.s2 + r1*r1
-let const.hmax = max(const.hmax, abs(r2))
-setseed 115
-mc_source
-save v(q3)
-tran 0.1n 10.3u 0 0.2n
-let vhh = const.vdd/2
-meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
-meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
-let ts = floor((tu3-50n)/100n)*100n+50n
-let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
-let ts = floor((td3-50n)/100n)*100n+50n
-let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
-let r1 = 1e3*(vu3+vd3)/2
-let r2 = 1e3*(vu3-vd3)
-echo "mc_sample seed 115 offset_mv $&r1 hyst_mv $&r2"
-let const.s1 = const.s1 + r1
-let const.s2 = const.s2 + r1*r1
-let const.hmax = max(const.hmax, abs(r2))
-setseed 116
-mc_source
-save v(q3)
-tran 0.1n 10.3u 0 0.2n
-let vhh = const.vdd/2
-meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
-meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
-let ts = floor((tu3-50n)/100n)*100n+50n
-let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
-let ts = floor((td3-50n)/100n)*100n+50n
-let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
-let r1 = 1e3*(vu3+vd3)/2
-let r2 = 1e3*(vu3-vd3)
-echo "mc_sample seed 116 offset_mv $&r1 hyst_mv $&r2"
-let const.s1 = const.s1 + r1
-let const.s2 = const.s2 + r1*r1
-let const.hmax = max(const.hmax, abs(r2))
-setseed 117
-mc_source
-save v(q3)
-tran 0.1n 10.3u 0 0.2n
-let vhh = const.vdd/2
-meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
-meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
-let ts = floor((tu3-50n)/100n)*100n+50n
-let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
-let ts = floor((td3-50n)/100n)*100n+50n
-let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
-let r1 = 1e3*(vu3+vd3)/2
-let r2 = 1e3*(vu3-vd3)
-echo "mc_sample seed 117 offset_mv $&r1 hyst_mv $&r2"
-let const.s1 = const.s1 + r1
-let const.s2 = const.s2 + r1*r1
-let const.hmax = max(const.hmax, abs(r2))
-setseed 118
-mc_source
-save v(q3)
-tran 0.1n 10.3u 0 0.2n
-let vhh = const.vdd/2
-meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
-meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
-let ts = floor((tu3-50n)/100n)*100n+50n
-let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
-let ts = floor((td3-50n)/100n)*100n+50n
-let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
-let r1 = 1e3*(vu3+vd3)/2
-let r2 = 1e3*(vu3-vd3)
-echo "mc_sample seed 118 offset_mv $&r1 hyst_mv $&r2"
-let const.s1 = const.s1 + r1
-let const.s2 = const.s2 + r1*r1
-let const.hmax = max(const.hmax, abs(r2))
-setseed 119
-mc_source
-save v(q3)
-tran 0.1n 10.3u 0 0.2n
-let vhh = const.vdd/2
-meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
-meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
-let ts = floor((tu3-50n)/100n)*100n+50n
-let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
-let ts = floor((td3-50n)/100n)*100n+50n
-let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
-let r1 = 1e3*(vu3+vd3)/2
-let r2 = 1e3*(vu3-vd3)
-echo "mc_sample seed 119 offset_mv $&r1 hyst_mv $&r2"
-let const.s1 = const.s1 + r1
-let const.s2 = const.s2 + r1*r1
-let const.hmax = max(const.hmax, abs(r2))
-setseed 120
-mc_source
-save v(q3)
-tran 0.1n 10.3u 0 0.2n
-let vhh = const.vdd/2
-meas tran tu3 when v(q3)=$&vhh rise=1 td=0.26u
-meas tran td3 when v(q3)=$&vhh fall=1 td=5.26u
-let ts = floor((tu3-50n)/100n)*100n+50n
-let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
-let ts = floor((td3-50n)/100n)*100n+50n
-let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
-let r1 = 1e3*(vu3+vd3)/2
-let r2 = 1e3*(vu3-vd3)
-echo "mc_sample seed 120 offset_mv $&r1 hyst_mv $&r2"
-let const.s1 = const.s1 + r1
-let const.s2 = const.s2 + r1*r1
-let const.hmax = max(const.hmax, abs(r2))
-setplot const
-let mu = s1/nmc
-let sd = sqrt((s2 - nmc*mu*mu)/(nmc-1))
-echo "offset_mean_mv = $&mu"
-echo "offset_sigma_mv = $&sd"
-echo "hyst_mc_absmax_mv = $&hmax"
+let r_hysc = 1e3*(vu3-vd3)
+echo "offset_mv = $&r_offc"
+echo "hyst_mv = $&r_hysc"
 .endc
 .end

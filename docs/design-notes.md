@@ -173,6 +173,28 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   the same setting: one such flip would move a 512-cycle track_error by 0.004, which every function figure
   would still meet, but it is not excluded. First recorded attempt for integ1_psrr on the converged decks.
 
+- **Second attempt (2026-12-23, analysis and a baseline, no setting changed).** ngspice's transient step
+  control (its dctran.c, read in the public ngspice repository) retries a timepoint that does not converge
+  within itl4 iterations with the step cut by 8 and first order; the truncation tolerance of a charge state is
+  trtol x (reltol x |q| + chgtol), here 7 x 1e-13 C = 0.7 pC, which no node's charge swing in the core
+  reaches (a latch node moves about 36 fC rail to rail). In quiet stretches the step therefore grows until
+  Newton or a breakpoint stops it (steps up to 890 ns at tt). At the default chgtol the tolerance is still
+  70 fC, above a latch flip, so the default would change the step sequence without ruling a flip out; it is
+  not taken. Baseline on the present netlists (integ1's estimated bottom-plate capacitors removed for the
+  layout; build/exp/base_tt, a copy of the deck that also writes Q, QB and CLKC): the 8 tt samples read 72.6
+  to 94.9 dB, all met. A scan of Q over samples 1 to 4 (about 1,160 cycles) found two changes of Q without a
+  strobe, both soon after READY and before the record starts (52.73 and 60.55 us). The first, looked at
+  closely: after a 331 ns step that ended on the breakpoint of CLK's rising edge, the very next step (0.54
+  ns, the first after the breakpoint) has Q at 1.28 V and QB at 0.17 V, with CLKC, SB and RB at their
+  precharged levels and nothing driving the latch. The same deck rerun alone, stopped at 53.2 us or paused
+  at 52.8 us (runs a, b, c in build/exp/flip1), follows the identical timepoints up to that breakpoint,
+  takes a first step of 0.53 or 0.66 ns instead, and has no flip. So the flip is the solver's: with the
+  latch's gain above C/h, the implicit step has a solution in either state, and a first Newton step taken
+  right at a fast edge can land in the other one; the truncation check is too loose to refuse it. The row
+  stays pending until a CI run shows all 40 samples; the post script keeps refusing a record with a flip.
+  dc_track counts from READY, so a flip in its first cycles moves track_error by 1/512 for each cycle the
+  wrong state lasts (about 0.002); every function figure still has that margin.
+
 ## Supply-rejection record (design review L-2)
 
 - **What failed.** The deck's sampling instant (READY plus 64.5 periods less 20 ns) fell 9.5 ns before P1
