@@ -31,13 +31,15 @@ ngspice with its wake-up sequencer (SystemVerilog) co-simulated through d_cosim.
                 +-----------------------------------------------+
 ```
 
-Leaves (xschem, one block a file, under xschem/): pulsdm_bias, pulsdm_integ1, pulsdm_integ2,
-pulsdm_comp, pulsdm_clkgen; bias, comparator and integrator 1 are drawn by hand, integrator 2 and the clock
-generator still stand as a former schematic writer placed them (a grid joined by labels), and are listed in
-signoff/pending until redrawn. The analog core above them is hand SPICE (spice/pulsdm_top.spice), with
-estimated wire loads between blocks; the sequencer is rtl/pulsdm_seq.sv. Benches are plain ngspice decks
-under benches/. The plan, ports and budgets are in the project's architecture document; the
-specification is the product's specification.
+Leaves (xschem, one block a file, under xschem/, each drawn by hand): pulsdm_bias, pulsdm_integ1,
+pulsdm_integ2, pulsdm_comp, pulsdm_clkgen. Integrator 1 is also drawn as layout by one Magic Tcl script
+(layout/pulsdm_integ1.tcl, `make layout`; picture in docs/integ1_layout.png): common-centroid Cs1/Ci1 array
+in a ring of dummies, interdigitated input pair and mirrors, guard rings; every bench simulates it extracted
+(capacitance only). The analog core above the leaves is hand SPICE (spice/pulsdm_top.spice), with estimated
+wire loads between blocks; the sequencer is rtl/pulsdm_seq.sv. Benches are plain ngspice decks under
+benches/. The plan, ports and budgets are in the project's architecture document; the specification is the
+product's specification. docs/design-notes.md keeps each design failure and its fix, docs/review.md the
+answer to each review finding, docs/corners.md the crossing corners.
 
 ## Results
 
@@ -84,15 +86,18 @@ On a machine of this project's kind (ngspice 45, xschem, Icarus Verilog, the sky
 $PDK_ROOT, and the `signoff` command installed):
 
     make run XDC=0.3      # the whole modulator at tt on a DC input of 0.3 full scale; prints the bitstream's mean
-    make test             # builds everything from source, runs pytest, then `signoff run signoff/pulsdm.toml`
+    make test             # builds everything from source, runs pytest, then `signoff run` on signoff/integ1.toml and signoff/pulsdm.toml
 
 `bash .ci/run` installs what the tests use (pytest, numpy, scipy and matplotlib from PyPI; make and
-patch from Debian) and calls `make test`.
+patch from Debian), checks that the machine's EDA tools are there (ngspice, xschem, Icarus, Magic, netgen,
+KLayout, signoff), and calls `make test`. `make crossings` runs the crossing corners (not in CI).
 
 ## Sign-off
 
 The project needs the `signoff` command (installed on this kind of machine; `signoff help`). It is the
 project's sign-off: it runs every bench of signoff/pulsdm.toml at the corners and mismatch samples of the
-locked limits, and judges each figure against the specification. Its last line is the verdict, and only
+locked limits, and judges each figure against the specification; signoff/integ1.toml judges the drawn
+integrator 1 (DRC in KLayout and Magic, LVS with netgen, extraction, its planted layout slip, and the
+project's own row on OTA1's gain in place). Its last line is the verdict, and only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which CI prints; a row once met that is missed later fails CI.

@@ -146,6 +146,12 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   A whole 512-cycle dc_track at tt (529 cycles from time zero) took 10.5 minutes with eight runs on the
   eight cores: 1.19 s a cycle, under L-4's 1.4 s. The integ1_psrr record starts 8 cycles after READY instead
   of 64 (L-4). CI's whole run on a clean clone took 55 minutes (commit 2f808e7) and 61 minutes (commit bbbeee6).
+- **With integ1 extracted.** The extracted integ1 adds 679 capacitors to the core (build/extracted,
+  capacitance only). A dc_track at tt and xdc = 0.3 run twice side by side on 2026-12-23 (build/exp/dct_ext
+  and dct_sch, two runs at once with a third job on the machine): 17.75 minutes extracted against 15.75
+  minutes on the schematic (+13 %), the same track_error (0.00078) and idd_ua 25.45 against 25.42 uA. On
+  the eight-core figure above that is about 1.35 s a cycle, under L-4's 1.4 s; CI's wall time with it is in
+  the README.
 
 ## Latch flips in the solver
 
@@ -217,8 +223,15 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   Each redraw is proven equal to the netlist before it: netgen (`netgen -batch lvs` with the kit's
   sky130A_setup.tcl) gives "Circuits match uniquely" for all three, and the sorted netlist lines are
   identical (run 2026-12-23 against the netlists of commit 2f808e7; logs in build/redraw, not kept). The
-  pictures were rendered with xschem's SVG export and rsvg-convert and looked at. pulsdm_integ2 and
-  pulsdm_clkgen are still as the writer placed them (pending key schematic_redraw).
+  pictures were rendered with xschem's SVG export and rsvg-convert and looked at.
+- **Finished (2026-12-23).** pulsdm_integ2 (front end with the P half over the mirrored N half, OTA2 with
+  its halves mirrored around the tail, bias references, CMFB around a central CMC spine) and pulsdm_clkgen
+  (five bands: clock input and enable latch, phase 1, phase 2 drawn column for column under phase 1, and the
+  two DAC-select latches) are redrawn by hand. netgen against the netlists of commit f7dbbd0: "Circuits
+  match uniquely" for both (131 and 114 devices), and the sorted device lines of the netlists that `make
+  netlist` now builds are identical to those. Both pictures were rendered and looked at. Per-unit notes of
+  integ2's capacitor arrays became one note an array, and the derivation of the estimated bottom-plate
+  capacitors is stated once in a header note. No writer is left.
 
 
 ## Planted fault after the bias redraw
@@ -228,3 +241,54 @@ sky130A) unless a line says otherwise, and name the run that gave them.
 - **Fix.** tests/faults/bias_startup_gate.patch rewritten for the new drawing (the wire from X to MS1's gate
   becomes a VNB label); applied by hand to a copy, the netlist shows MS1's gate on VNB. signoff's fault check
   was not rerun to its end before the session closed, so the caught fault is not yet shown on this patch.
+
+
+## Integrator 1 drawn (layout/pulsdm_integ1.tcl)
+
+- **What is drawn.** One flat cell painted by one Magic Tcl script (`make layout`, about 1 s), with no kit
+  device cells, generator or router: the Cs1/Ci1 units in a 6 x 5 grid of 22.2 um MIMs, the inner 4 x 3
+  as C C D D / D A B C / C C D D (A = Cs1 P, B = Cs1 N, C = Ci1 P units, D = Ci1 N units; each side's five Ci1
+  units average to its Cs1's place, and the N half is the P half turned 180 degrees), a ring of 18 dummies
+  with both plates on VSS; the other MIMs beside it; four res_high_po bars; the input pair interdigitated
+  A B B A A B on a shared tail diffusion with dummy poly at the ends; the PMOS mirror common-centroid over two
+  rows and the NMOS sinks interdigitated on one gate line; each lvt transmission gate's NMOS under its PMOS
+  twin; an n-tap ring with bars across the PMOS rows and a p-tap ring around the NMOS rows; one substrate net
+  VSS. Every port and the probed inner nets SP, SN, LP, LN, RP, RN are labelled on metal2 in the top cell
+  (design review L-7; tests/test_layout_labels.py). Area 45,413 um2 (budget 0.05 mm2); Magic's wiring
+  capacitance 2,735 fF.
+- **Sign-off** (signoff/integ1.toml, run of 2026-12-23 on the working tree, repeated in CI): drc (KLayout and
+  Magic) zero errors, lvs match, pex, and the planted layout slip caught by lvs ("the ports VSS and OUTP are
+  shorted"). ota1_gain on the extracted integ1: 76.49 / 75.40 / 76.11 / 76.83 / 77.29 dB at tt, ss_cold,
+  ss_hot, ff_cold, ff_hot (schematic 76.48 dB at tt). signoff counts the row met on the schematic only, since
+  the bench loads integ1 with integ2 and feeds it from the bias, which are not drawn: it stays pending
+  (integ1:spec:ota1_gain) until they are.
+- **Failures met on the way, and their fixes.** (1) Saving to a path named the GDS cell after the path: the
+  script changes into the output folder before it saves. (2) The first LVS run had two Ci1 N units with
+  floating bottom plates (an extra cap_mim, SP and SN unmatched): OUTN's riser started at the last track
+  drawn, not the lowest; each riser now starts at its lowest track. (3) DRC LU.3: p-diffusion more than 15 um
+  from an n-tap in the middle PMOS row: n-tap bars across the channels, joined to the ring. (4) End dummies
+  drawn as transistors (gate on VDD, both sides on the end strip's net) were not dropped by LVS and broke the
+  match: floating dummy poly lines beside the end fingers instead.
+- **Estimates removed.** The schematic's eight estimated bottom-plate capacitors (CW_bp_*, 15 to 85 fF) are
+  gone from pulsdm_integ1.sch: the extracted layout carries those plates, and an ideal element would fail
+  LVS. The wire loads between blocks in pulsdm_top stay until the macro is drawn.
+- **Seen, not yet explained.** On the extracted block the output common mode walks 0.885 to 0.913 V over
+  the +-1 V differential sweep of ota1_gain at tt, against 0.8991 to 0.8995 V on the schematic; the wire
+  capacitances are unequal between the halves (CMC to OUTP 32.3 fF against 28.4 fF to OUTN; LN to OUTN
+  13.4 fF against 2.8 fF LP to OUTP). It is inside the 20 mV CMFB budget at tt; the other corners were not
+  looked at.
+
+## Crossing corners (sweeps/crossings.toml, `make crossings`)
+
+- Each block's shortest bench (bias_start, ota1_gain, ota1_loop, ota2_loop, switch_ron, comp_check,
+  clkgen_check) at eight corners the five sign-off corners don't visit: slow devices with fast passives and
+  fast devices with slow passives at both supply ends, fast devices at 1.62 V (hot and cold) and slow devices
+  at 1.98 V (cold and hot). All twelve rows were met (docs/corners.md gives the table and its run); the
+  lowest margins are ota1_gain_swing 63.0 dB (ff at 1.62 V, 70 C) and switch_ron 12.4 kohm (ss with low
+  passives at 1.62 V, -10 C). No block needed mending.
+- **What failed.** The first run measured no comparator figure: signoff refuses a deck that calls setseed
+  (a deck simulates one sample; a row's samples draw them), and comp_check held its own loop of 20 seeded
+  mismatch runs. The loop is removed; comp_check now prints offset_mv and hyst_mv from its coarse ramp for
+  one sample. The comparator's offset spread under mismatch is therefore not measured now (no row asks it;
+  the architecture's budget is sigma <= 15 mV); a row with signoff's samples would bring it back, at about
+  85 s a sample.
