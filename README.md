@@ -43,34 +43,34 @@ answer to each review finding, docs/corners.md the crossing corners.
 
 ## Results
 
-Every figure below is from the **schematic** (the xschem leaves and the hand-SPICE top, kit models, ngspice
-45, reltol 1e-4 for every deck): nothing is drawn or extracted yet. Each comes from CI's whole `signoff run
-signoff/pulsdm.toml` on a clean clone (`bash .ci/run`), run of commit bbbeee6 on 2026-12-23 (61 minutes; it ended SIGNOFF FAIL only because the planted bias fault's patch no longer applied to the redrawn bias schematic, since rewritten; see below), with the bench named
-in the last column; the whole-core benches run at the corner's own supply and temperature, `ipd` at 70 C as
-its row asks. "met" and "missed" are against the specification's limit (or the project's own budget where
-the row says so); "pending" rows are listed, with their reasons, in signoff/pending.
+Every figure below comes from CI's whole sign-off on a clean clone (`bash .ci/run`), run of commit 4d682e9
+on 2026-12-23 (82.5 minutes, both configurations SIGNOFF OPEN, exit 0). Integrator 1 is the **extracted
+layout** (capacitance only) in every bench; the other leaves and the top are the **schematic** (xschem
+leaves, hand-SPICE top with estimated wire loads), kit models, ngspice 45, reltol 1e-4 for every deck. The
+whole-core benches run at the corner's own supply and temperature, `ipd` at 70 C as its row asks. "met"
+is against the specification's limit (or the project's own budget where the row says so); "pending" rows
+are listed, with their reasons, in signoff/pending.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | state | run |
 |---|---|---|---|---|---|---|---|---|
-| function_tt: track_error at xdc -0.6, -0.3, 0, 0.3, 0.6 | <= 0.01 | 0.0023, 0.0031, 0.0039, 0.0070, 0.0023 | | | | | met | dc_track |
-| function: track_error at xdc -0.5, 0.5 | <= 0.02 | 0.0039, 0.0039 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met | dc_track |
-| idd_active (uA, xdc = 0) | <= 80 | 25.42 | | | | | met | dc_track |
-| ipd (nA, 70 C; worst of CLK running, stopped high, stopped low) | <= 200 | 5.41 | 21.6 | 21.6 | 6.54 | 6.54 | met | powerdown |
-| ipd_stretch (nA, 70 C) | <= 50 (stretch) | 5.41 | 21.6 | 21.6 | 6.54 | 6.54 | met | powerdown |
-| pd_clk_stopped_high (nA, 70 C; project row, second review case 1) | <= 200 | 0.52 | 0.40 | 0.40 | 1.14 | 1.14 | met | powerdown |
+| function_tt: track_error at xdc -0.6, -0.3, 0, 0.3, 0.6 | <= 0.01 | 0.0023, 0.0031, 0, 0.0008, 0.0023 | | | | | met | dc_track |
+| function: track_error at xdc -0.5, 0.5 | <= 0.02 | 0.0078, 0 | 0.0039, 0 | 0.0039, 0.0039 | 0, 0.0039 | 0, 0.0039 | met | dc_track |
+| idd_active (uA, xdc = 0) | <= 80 | 25.45 | | | | | met | dc_track |
+| ipd (nA, 70 C; worst of CLK running, stopped high, stopped low) | <= 200 | 5.51 | 4.80 | 4.80 | 6.67 | 6.67 | met | powerdown |
+| ipd_stretch (nA, 70 C) | <= 50 (stretch) | 5.51 | 4.80 | 4.80 | 6.67 | 6.67 | met | powerdown |
+| pd_clk_stopped_high (nA, 70 C; project row, second review case 1) | <= 200 | 0.55 | 0.43 | 0.43 | 1.18 | 1.18 | met | powerdown |
 | wakeup (us) | <= 60 | 36.65 | 36.65 | 36.65 | 36.65 | 36.65 | met | wakeup |
-| wakeup_bias (%) | <= 2 | 0.0010 | 0.0010 | 0.0007 | 0.0014 | 0.0012 | met | wakeup |
-| wakeup cm_error_mv (DR-8 budget) | <= 20 | 7.5 | 7.7 | 6.6 | 9.3 | 7.3 | met | wakeup |
-| wakeup sum_cm_error_mv (DR-4: summing-node CM against VCMI after the first phase 1) | | 0.61 | 1.34 | 1.02 | 0.51 | 1.04 | printed | wakeup |
+| wakeup_bias (%) | <= 2 | 0.0012 | 0.0012 | 0.0009 | 0.0015 | 0.0014 | met | wakeup |
 | bias_start (us) | <= 50 | 8.70 | 9.12 | 8.66 | 8.99 | 8.75 | met | bias_start |
-| ota1_gain (dB) | >= 60 | 76.5 | 75.4 | 76.1 | 76.8 | 77.3 | met on the schematic (the row asks the extracted block, which comes with the layout) | ota1_gain |
-| ota1_gain_swing (dB, project row, DR-9) | >= 60 | 74.2 | 72.1 | 65.7 | 75.9 | 75.4 | met | ota1_gain |
+| ota1_gain (dB, extracted integ1) | >= 60 | 76.5 | 75.4 | 76.1 | 76.8 | 77.3 | met in pulsdm.toml; in integ1.toml signoff holds it open until integ2 and the bias, which the bench loads, are drawn (pending) | ota1_gain |
+| ota1_gain_swing (dB, project row, DR-9) | >= 60 | 73.9 | 71.7 | 64.2 | 75.7 | 75.2 | met | ota1_gain |
 | ota1_pm (deg, estimate from port steps) | >= 60 | >= 76.3 | >= 76.3 | >= 76.3 | >= 76.3 | >= 76.3 | met | ota1_loop |
-| ota1_cm_pm (deg, estimate) | >= 45 | 71.9 | 70.4 | 70.7 | 72.4 | 72.9 | met | ota1_loop |
+| ota1_cm_pm (deg, estimate) | >= 45 | 72.6 | 71.0 | 71.4 | 72.8 | >= 76.3 | met | ota1_loop |
 | ota2_pm (deg, estimate) | >= 60 | >= 76.3 | >= 76.3 | >= 76.3 | >= 76.3 | >= 76.3 | met | ota2_loop |
-| ota2_cm_pm (deg, estimate) | >= 45 | 72.7 | 72.1 | >= 76.3 | 71.7 | 72.1 | met | ota2_loop |
+| ota2_cm_pm (deg, estimate) | >= 45 | 73.4 | 72.1 | >= 76.3 | 71.3 | 71.7 | met | ota2_loop |
 | switch_ron (kohm, project row, DR-5) | <= 20 | 4.5 | 12.4 | 8.4 | 2.8 | 3.0 | met | switch_ron |
-| integ1_psrr (dB, 8 mismatch samples a corner: lowest, and samples with no figure) | >= 55 | 72.9 (1 of 8 no figure) | 72.3 (3 no figure) | 78.5 (5 no figure) | 70.9 | 74.2 | 31 of 40 samples met; 9 records refused by the post script after a latch flip in the solver (design notes); pending | integ1_psrr |
+| integ1_psrr (dB, 8 mismatch samples a corner, extracted integ1: lowest to highest) | >= 55 | 70.1 to 73.4 | 70.8 to 75.6 | 70.6 to 73.9 | 69.8 to 74.5 | 66.9 to 71.7 | met at all 40 samples | integ1_psrr |
+| integ1 drawn: drc, lvs, pex, layout fault (signoff/integ1.toml) | zero errors, match | | | | | | passed; area 45,413 um2 | integ1.toml |
 | sndr, sndr_stretch | >= 78, >= 84 | | | | | | not built; pending | model |
 | agreement | <= 0.02 | | | | | | not built; pending | agreement |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | 0, 0, >= 0, >= 0, 0 | | | | | | not built; pending | logic_bench, logic_reset, flow |

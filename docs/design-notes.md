@@ -150,8 +150,8 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   capacitance only). A dc_track at tt and xdc = 0.3 run twice side by side on 2026-12-23 (build/exp/dct_ext
   and dct_sch, two runs at once with a third job on the machine): 17.75 minutes extracted against 15.75
   minutes on the schematic (+13 %), the same track_error (0.00078) and idd_ua 25.45 against 25.42 uA. On
-  the eight-core figure above that is about 1.35 s a cycle, under L-4's 1.4 s; CI's wall time with it is in
-  the README.
+  the eight-core figure above that is about 1.35 s a cycle, under L-4's 1.4 s; CI's whole run with it took 82.5
+  minutes on a clean clone (commit 4d682e9, both configurations), inside the 90-minute budget.
 
 ## Latch flips in the solver
 
@@ -200,6 +200,16 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   stays pending until a CI run shows all 40 samples; the post script keeps refusing a record with a flip.
   dc_track counts from READY, so a flip in its first cycles moves track_error by 1/512 for each cycle the
   wrong state lasts (about 0.002); every function figure still has that margin.
+- **Where it stands.** The CI run of commit 29e3f1b on a clean clone (integ1 extracted; the run was stopped
+  after its integ1_psrr benches, because the row's pending line had to go) refused no record: all 40
+  samples read 66.9 to 75.6 dB against 55 (lowest a corner: tt 70.1, ss_cold 70.8, ss_hot 70.6, ff_cold
+  69.8, ff_hot 66.9). The row is met and leaves the pending list; the figures of the final CI run are in
+  the README. The solver's flip is not removed, only not met in these runs: the post script still refuses
+  a record that holds one, so a flip would show as a failed row, never as a wrong figure.
+- **Extracted against schematic.** On the extracted integ1 every sample lies near 70 dB (tt 70.1 to 73.4),
+  where the schematic spread 72.6 to 94.9 dB over the same tt samples: the drawn block's unequal wire
+  capacitances between the halves (design notes, "Integrator 1 drawn") plausibly set a floor that
+  mismatch then moves little. Not traced further; the margin over 55 dB is 11.9 dB at the worst sample.
 
 ## Supply-rejection record (design review L-2)
 

@@ -8,7 +8,7 @@ README's results table with the run that made them.
 
 | finding | what it asks | test or run | state |
 |---|---|---|---|
-| DR-1 supply rejection measured offset times finite gain | closed-loop x_eq method | benches/integ1_psrr.sp with benches/psrr_post.py (row integ1_psrr, 8 mismatch samples a corner) | partly: the method is built; 31 of 40 samples read 70.9 to 97.5 dB against 55, 9 give no figure (latch flips in the solver, see L-2) (integ1_psrr, CI run of commit bbbeee6, schematic); 92.1 dB at tt nominal (signoff sim, schematic); pending |
+| DR-1 supply rejection measured offset times finite gain | closed-loop x_eq method | benches/integ1_psrr.sp with benches/psrr_post.py (row integ1_psrr, 8 mismatch samples a corner, extracted integ1) | met: all 40 samples 66.9 to 75.6 dB against 55 (CI run of commit 29e3f1b, extracted integ1; final figures in the README) |
 | DR-2 no loop can be broken inside a flat integrator | margins from the ports | benches/ota1_loop.sp, benches/ota2_loop.sp: steps and closed-loop responses from the ports, labelled estimates | met: every configuration at all five corners (ota1_loop, ota2_loop, schematic); figures are estimates, 76.3 deg a floor of the method |
 | DR-3 stability shown only in the integrating phase | worst of phase 1, phase 2 (and reset for CM) | the loop benches print one figure a configuration and the worst as the row's figure | met: pm_p1/pm_p2 and cm_pm_p1/p2/rst printed, worst taken (same runs) |
 | DR-4 reset across Ci turned the input pair off | reset ties summing nodes to VCMI, shorts OUTP to OUTN | integrators' reset switches; summing-node CM after release (run named in the README) | met: wakeup prints sum_cm_error_mv, integrator 1 summing-node CM against VCMI at the end of the first phase 1 after release: 0.51 to 1.34 mV at the five corners (wakeup, CI run, schematic) |
@@ -19,9 +19,9 @@ README's results table with the run that made them.
 | DR-9 swing budget ignored the CM allowance | gain >= 60 dB over +-0.40 V around the actual CM | benches/ota1_gain.sp prints gain_swing_db beside dc_gain_db | met: gain_swing_db 65.7 (ss_hot) to 75.9 dB over the five corners (ota1_gain, schematic; project row ota1_gain_swing) |
 | R2-1 power-down with CLK already stopped high left the comparator strobed | PD overrides the latched clock enable; bench stops CLK high before EN falls | pulsdm_clkgen (PD clears the enable latch asynchronously, CLKC low); benches/powerdown.sp case A (project row pd_clk_stopped_high) | met: ipd_stop_high_na 0.40 to 1.17 nA at 70 C over the five corners (powerdown case A, schematic) |
 | L-1 whole-core figures measured the simulator | reltol 1e-4 or tighter on every deck with a floating node, shown converged against 1e-5 | signoff/pulsdm.toml [spice] options = "reltol=1e-4" for every deck; scratch runs D (1e-4) and E (1e-5) of the dc_track deck and the integ1_psrr deck at both tolerances (design notes, "Converged tolerance") | met: kick on v1 across phase 1 at most 2.2 uV (bound 10 uV), x_eq mean 0.006 mV apart (bound 0.05 mV), spread 6 % apart (bound 10 %) (scratch runs D and E at tt, schematic) |
-| L-2 integ1_psrr read near 0 dB under mismatch | converged tolerance; instants from the phases with 50 ns margin; x_eq arithmetic in a post script with tests | benches/integ1_psrr.sp (instants 100 to 110 ns before each P1 fall), benches/psrr_post.py, tests/test_psrr_post.py (20 cases) | partly: the instants, post script and tests are built; 31 of 40 samples read 70.9 to 97.5 dB (integ1_psrr, CI run of commit bbbeee6, schematic; 36 of 40 with 66.2 to 97.1 dB in the run of 2f808e7); 9 samples give no figure, their records refused by the post script after a one-step flip of the comparator latch in the solver (design notes, "Latch flips in the solver"); pending |
+| L-2 integ1_psrr read near 0 dB under mismatch | converged tolerance; instants from the phases with 50 ns margin; x_eq arithmetic in a post script with tests | benches/integ1_psrr.sp (instants 100 to 110 ns before each P1 fall), benches/psrr_post.py, tests/test_psrr_post.py (20 cases) | met: no sample reads under 55 dB; all 40 records accepted, 66.9 to 75.6 dB on the extracted integ1 (CI run of commit 29e3f1b); the rare solver flip of the comparator latch is refused by the post script, not hidden (design notes, "Latch flips in the solver") |
 | L-3 leaf schematics written by a program | .sch files are the sources, drawn by hand, each redraw proven equal by netgen | xschem/gen removed; all five leaves drawn by hand (pulsdm_comp, pulsdm_bias, pulsdm_integ1, then pulsdm_integ2 and pulsdm_clkgen), each netlist proven equal to the previous one by netgen ("Circuits match uniquely") and by sorted netlist lines; each picture rendered and looked at (design notes, "Schematics drawn by hand") | met |
-| L-4 CI would not fit at the right tolerance | whole CI within 90 minutes, a cycle at most 1.4 s with eight runs on eight cores | delayed phases rise with their phase in pulsdm_clkgen (one switching burst a CLK edge less), klu, chgtol 1e-13, psrr record 8 cycles after READY (design notes, "Cost of a clock cycle") | met: 1.19 s a cycle with eight runs on eight cores (dc_track at tt, 529 cycles in 10.5 minutes); CI's whole run took 61 (commit bbbeee6) minutes on a clean clone (design notes, "Cost of a clock cycle") |
+| L-4 CI would not fit at the right tolerance | whole CI within 90 minutes, a cycle at most 1.4 s with eight runs on eight cores | delayed phases rise with their phase in pulsdm_clkgen (one switching burst a CLK edge less), klu, chgtol 1e-13, psrr record 8 cycles after READY (design notes, "Cost of a clock cycle") | met for the cycle (about 1.35 s with integ1 extracted, design notes "Cost of a clock cycle"); CI's whole run on a clean clone took 82.5 minutes (commit 4d682e9, integ1 extracted, both configurations), inside 90, far from the 30 aimed at |
 | L-5 model fault could not move sndr once integ1 is extracted | one patch to schematic and layout script alike | not built: the model and the layout come later (pending keys model, model_fault, integ1_layout) | open |
 | L-6 convergence proof looser than the rejection limit | \|X_eq(1 kHz)\| at 1e-4 within 3.5 uV of 1e-5 | the integ1_psrr deck at tt at 1e-4 and at 1e-5 (design notes, "Converged tolerance") | met: 0.499 against 0.085 uV, 0.41 uV apart (tt, nominal, schematic) |
 | L-7 extracted integ1 would hide probed inner nets | layout labels every probed net; a test checks it | layout/pulsdm_integ1.tcl labels every port and SP, SN, LP, LN, RP, RN on metal2 in the top cell; tests/test_layout_labels.py fails on any missing name or a missing layout; the extracted netlist carries those nets (design notes, "Integrator 1 drawn") | met |
