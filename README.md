@@ -61,6 +61,8 @@ are listed, with their reasons, in signoff/pending.
 | pd_clk_stopped_high (nA, 70 C; project row, second review case 1) | <= 200 | 0.55 | 0.43 | 0.43 | 1.18 | 1.18 | met | powerdown |
 | wakeup (us) | <= 60 | 36.65 | 36.65 | 36.65 | 36.65 | 36.65 | met | wakeup |
 | wakeup_bias (%) | <= 2 | 0.0012 | 0.0012 | 0.0009 | 0.0015 | 0.0014 | met | wakeup |
+| wakeup cm_error_mv (DR-8 budget) | <= 20 | 7.6 | 7.8 | 6.6 | 9.5 | 7.9 | met | wakeup |
+| wakeup sum_cm_error_mv (DR-4: summing-node CM against VCMI after the first phase 1) | | 0.78 | 1.56 | 0.55 | 0.47 | 0.74 | printed | wakeup |
 | bias_start (us) | <= 50 | 8.70 | 9.12 | 8.66 | 8.99 | 8.75 | met | bias_start |
 | ota1_gain (dB, extracted integ1) | >= 60 | 76.5 | 75.4 | 76.1 | 76.8 | 77.3 | met in pulsdm.toml; in integ1.toml signoff holds it open until integ2 and the bias, which the bench loads, are drawn (pending) | ota1_gain |
 | ota1_gain_swing (dB, project row, DR-9) | >= 60 | 73.9 | 71.7 | 64.2 | 75.7 | 75.2 | met | ota1_gain |

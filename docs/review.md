@@ -9,15 +9,15 @@ README's results table with the run that made them.
 | finding | what it asks | test or run | state |
 |---|---|---|---|
 | DR-1 supply rejection measured offset times finite gain | closed-loop x_eq method | benches/integ1_psrr.sp with benches/psrr_post.py (row integ1_psrr, 8 mismatch samples a corner, extracted integ1) | met: all 40 samples 66.9 to 75.6 dB against 55 (CI run of commit 29e3f1b, extracted integ1; final figures in the README) |
-| DR-2 no loop can be broken inside a flat integrator | margins from the ports | benches/ota1_loop.sp, benches/ota2_loop.sp: steps and closed-loop responses from the ports, labelled estimates | met: every configuration at all five corners (ota1_loop, ota2_loop, schematic); figures are estimates, 76.3 deg a floor of the method |
+| DR-2 no loop can be broken inside a flat integrator | margins from the ports | benches/ota1_loop.sp, benches/ota2_loop.sp: steps and closed-loop responses from the ports, labelled estimates | met: every configuration at all five corners (ota1_loop, ota2_loop, CI run of commit 4d682e9, integ1 extracted, the rest schematic); figures are estimates, 76.3 deg a floor of the method |
 | DR-3 stability shown only in the integrating phase | worst of phase 1, phase 2 (and reset for CM) | the loop benches print one figure a configuration and the worst as the row's figure | met: pm_p1/pm_p2 and cm_pm_p1/p2/rst printed, worst taken (same runs) |
-| DR-4 reset across Ci turned the input pair off | reset ties summing nodes to VCMI, shorts OUTP to OUTN | integrators' reset switches; summing-node CM after release (run named in the README) | met: wakeup prints sum_cm_error_mv, integrator 1 summing-node CM against VCMI at the end of the first phase 1 after release: 0.51 to 1.34 mV at the five corners (wakeup, CI run, schematic) |
-| DR-5 standard-Vt transmission gates stop conducting at ss_cold | lvt gates, Ron sweep, model term | benches/switch_ron.sp (project row switch_ron, 20 kohm, every corner); model term waits for the model | met for the gates: ron_max_kohm at most 5.6 (integ1) and 12.4 (integ2) at ss_cold (switch_ron, schematic); the model term waits for the model (pending model) |
+| DR-4 reset across Ci turned the input pair off | reset ties summing nodes to VCMI, shorts OUTP to OUTN | integrators' reset switches; summing-node CM after release (run named in the README) | met: wakeup prints sum_cm_error_mv, integrator 1 summing-node CM against VCMI at the end of the first phase 1 after release: 0.47 to 1.56 mV at the five corners (wakeup, CI run of commit 4d682e9, integ1 extracted) |
+| DR-5 standard-Vt transmission gates stop conducting at ss_cold | lvt gates, Ron sweep, model term | benches/switch_ron.sp (project row switch_ron, 20 kohm, every corner); model term waits for the model | met for the gates: ron_max_kohm at most 12.4 kohm at ss_cold (switch_ron, CI run of commit 4d682e9; integ1's gates extracted, integ2's schematic); the model term waits for the model (pending model) |
 | DR-6 the SNR estimate is 6 dB optimistic at b = 1 | SNDR code prints both forms; miss listed | not built: the SNDR code comes with the model (pending key sndr_code) | pending |
-| DR-7 power-down needed a running clock; release not synchronised | asynchronous entry, synchronised release, latched CLK gate | rtl/pulsdm_seq.sv; benches/powerdown.sp (CLK running, stopped high, stopped low); the logic bench's count check waits for the logic bench (pending) | met for entry: ipd 4.8 to 6.6 nA at 70 C over the five corners, worst of CLK running, stopped high and stopped low (powerdown, schematic); the count check waits for the logic bench (pending logic_bench) |
-| DR-8 READY could rise on an unsettled modulator | 2 + N cycles cover bias, VOCM, VCMI, output CMs | benches/wakeup.sp prints wake_us, bias_error_pct, cm_error_mv | met: wake_us 36.65, bias_error_pct <= 0.0014, cm_error_mv <= 9.3 at the five corners (wakeup, CI run, schematic) |
-| DR-9 swing budget ignored the CM allowance | gain >= 60 dB over +-0.40 V around the actual CM | benches/ota1_gain.sp prints gain_swing_db beside dc_gain_db | met: gain_swing_db 65.7 (ss_hot) to 75.9 dB over the five corners (ota1_gain, schematic; project row ota1_gain_swing) |
-| R2-1 power-down with CLK already stopped high left the comparator strobed | PD overrides the latched clock enable; bench stops CLK high before EN falls | pulsdm_clkgen (PD clears the enable latch asynchronously, CLKC low); benches/powerdown.sp case A (project row pd_clk_stopped_high) | met: ipd_stop_high_na 0.40 to 1.17 nA at 70 C over the five corners (powerdown case A, schematic) |
+| DR-7 power-down needed a running clock; release not synchronised | asynchronous entry, synchronised release, latched CLK gate | rtl/pulsdm_seq.sv; benches/powerdown.sp (CLK running, stopped high, stopped low); the logic bench's count check waits for the logic bench (pending) | met for entry: ipd 4.8 to 6.7 nA at 70 C over the five corners, worst of CLK running, stopped high and stopped low (powerdown, CI run of commit 4d682e9, integ1 extracted); the count check waits for the logic bench (pending logic_bench) |
+| DR-8 READY could rise on an unsettled modulator | 2 + N cycles cover bias, VOCM, VCMI, output CMs | benches/wakeup.sp prints wake_us, bias_error_pct, cm_error_mv | met: wake_us 36.65, bias_error_pct <= 0.0015, cm_error_mv <= 9.5 at the five corners (wakeup, CI run of commit 4d682e9, integ1 extracted) |
+| DR-9 swing budget ignored the CM allowance | gain >= 60 dB over +-0.40 V around the actual CM | benches/ota1_gain.sp prints gain_swing_db beside dc_gain_db | met: gain_swing_db 64.2 (ss_hot) to 75.7 dB over the five corners (ota1_gain, CI run of commit 4d682e9, integ1 extracted; project row ota1_gain_swing) |
+| R2-1 power-down with CLK already stopped high left the comparator strobed | PD overrides the latched clock enable; bench stops CLK high before EN falls | pulsdm_clkgen (PD clears the enable latch asynchronously, CLKC low); benches/powerdown.sp case A (project row pd_clk_stopped_high) | met: ipd_stop_high_na 0.43 to 1.18 nA at 70 C over the five corners (powerdown case A, CI run of commit 4d682e9, integ1 extracted) |
 | L-1 whole-core figures measured the simulator | reltol 1e-4 or tighter on every deck with a floating node, shown converged against 1e-5 | signoff/pulsdm.toml [spice] options = "reltol=1e-4" for every deck; scratch runs D (1e-4) and E (1e-5) of the dc_track deck and the integ1_psrr deck at both tolerances (design notes, "Converged tolerance") | met: kick on v1 across phase 1 at most 2.2 uV (bound 10 uV), x_eq mean 0.006 mV apart (bound 0.05 mV), spread 6 % apart (bound 10 %) (scratch runs D and E at tt, schematic) |
 | L-2 integ1_psrr read near 0 dB under mismatch | converged tolerance; instants from the phases with 50 ns margin; x_eq arithmetic in a post script with tests | benches/integ1_psrr.sp (instants 100 to 110 ns before each P1 fall), benches/psrr_post.py, tests/test_psrr_post.py (20 cases) | met: no sample reads under 55 dB; all 40 records accepted, 66.9 to 75.6 dB on the extracted integ1 (CI run of commit 29e3f1b); the rare solver flip of the comparator latch is refused by the post script, not hidden (design notes, "Latch flips in the solver") |
 | L-3 leaf schematics written by a program | .sch files are the sources, drawn by hand, each redraw proven equal by netgen | xschem/gen removed; all five leaves drawn by hand (pulsdm_comp, pulsdm_bias, pulsdm_integ1, then pulsdm_integ2 and pulsdm_clkgen), each netlist proven equal to the previous one by netgen ("Circuits match uniquely") and by sorted netlist lines; each picture rendered and looked at (design notes, "Schematics drawn by hand") | met |
