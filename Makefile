@@ -41,7 +41,7 @@ sim: netlist rtl layout
 	signoff sim signoff/pulsdm.toml $(BENCH) --corner $(CORNER)
 
 pytest: netlist rtl layout
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rxX tests
 
 # Both configurations in signoff/: integ1 drawn (drc, lvs, pex, its own row), then the whole modulator.
 # Each verdict is kept; the target fails if either run fails.

@@ -1,10 +1,12 @@
 * dc_track: the whole modulator tracks a DC input (rows function_tt, function, idd_active)
 *
 * The macro (analog core on transistors, wake-up sequencer through d_cosim) starts in power-down with EN
-* low; EN rises at 10 us. From READY, 512 cycles of DOUT are counted, each sampled half a clock period
-* after the cycle's rising CLK edge (inside DOUT's valid window). y = +1 for DOUT high, -1 for low.
+* low; EN rises at 10 us. From READY, ncount cycles of DOUT (512; the agreement bench runs this deck with 256)
+* are counted, each sampled half a clock period after the cycle's rising CLK edge (inside DOUT's valid
+* window). y = +1 for DOUT high, -1 for low.
+*   ones        = number of cycles with DOUT high
 *   track_error = |mean(y) - xdc|      (xdc in full-scale units, full scale = +-1.2 V differential)
-*   idd_ua      = mean VDD current over those 512 whole cycles
+*   idd_ua      = mean VDD current over those ncount whole cycles
 * Sources: input 1 kohm a side, references 200 ohm with no capacitor, CLK 1 kohm with 5 ns edges.
 * Loads: DOUT and READY each drive 20 fF and a kit inverter on a separate bench supply.
 .param xdc=0
@@ -32,6 +34,7 @@ CLR ready 0 20f
 XLD dout 0 0 vddl vddl dout_l sky130_fd_sc_hd__inv_1
 XLR ready 0 0 vddl vddl ready_l sky130_fd_sc_hd__inv_1
 Vxdc xdcn 0 {xdc}
+Vncount ncn 0 {ncount}
 .include $ROOT/benches/pulsdm_macro.spice
 
 * reltol 1e-4 comes from signoff/pulsdm.toml ([spice] options), the same for every deck and corner.
@@ -45,20 +48,23 @@ Vxdc xdcn 0 {xdc}
 * 2,500 cycles, a step in which the comparator's SR latch flipped with its inputs held (design notes, "Latch
 * flips in the solver"); the default chgtol costs 65 % more a cycle, past CI's budget, so it stays for now.
 .options method=gear xtrtol=7 klu chgtol=1e-13
-.save v(dout) v(ready) i(vdd) v(xdcn)
-.tran 100n {60u + (ncount+2)*tclk} 0 1u
+.save v(dout) v(ready) i(vdd) v(xdcn) v(ncn)
+* tstop: READY rises at 48.84 us at every corner; the count and the current average end ncount cycles later,
+* at 2048.8 us for 512 (1048.8 us for 256); 4 us of margin.
+.tran 100n {53u + ncount*tclk} 0 1u
 
 .control
 set num_threads=1
 run
 meas tran xdcv find v(xdcn) at=1u
+meas tran ncv find v(ncn) at=1u
 meas tran tready when v(ready)=0.9 rise=1
 let tclkv = 3.90625e-6
 let t0 = tready + 0.5*tclkv
 let k = 0
 let ones = 0
 let tk = 0
-while k < 512
+while k < ncv
   let tk = t0 + k*tclkv
   meas tran dk find v(dout) at=$&tk
   if dk > 0.9
@@ -66,9 +72,9 @@ while k < 512
   end
   let k = k + 1
 end
-let meany = (2*ones - 512)/512
+let meany = (2*ones - ncv)/ncv
 let track_error = abs(meany - xdcv)
-let t1 = tready + 512*tclkv
+let t1 = tready + ncv*tclkv
 meas tran iavg avg i(vdd) from=$&tready to=$&t1
 let idd_ua = -iavg*1e6
 echo "ones = $&ones"

@@ -62,7 +62,9 @@ XLR ready 0 0 vddl vddl ready_l sky130_fd_sc_hd__inv_1
 .save v(vddl) v(clk) v(ready) v(dout) v(xm.xcore.p1) v(xm.xcore.outp1) v(xm.xcore.outn1)
 * Stop: EN rises at 10 us and the wakeup row allows 60 us to READY, so READY comes by 70 us; then
 * 8 settling cycles, 257 instants and 3 cycles of margin after the last one.
-.tran 100n {70u + 268*tclk} 0 1u
+* tstop: READY rises at 48.84 us at every corner (EN at 10 us, two synchroniser and eight counted cycles of
+* the bench clock); the record's last P1 fall is the 265th after READY, at about 1082 us; 4 us of margin.
+.tran 100n {55u + 264*tclk} 0 1u
 
 .control
 set num_threads=1

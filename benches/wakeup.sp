@@ -48,7 +48,8 @@ XLR ready 0 0 vddl vddl ready_l sky130_fd_sc_hd__inv_1
 .save v(en) v(ready) v(xm.xcore.vocm) v(xm.xcore.vcmi) v(xm.xcore.outp1) v(xm.xcore.outn1)
 + v(xm.xcore.outp2) v(xm.xcore.outn2) @m.xm.xcore.xbias.xmpo1.msky130_fd_pr__pfet_01v8[id]
 + v(xm.xcore.xint1.sp) v(xm.xcore.xint1.sn)
-.tran 100n 290u 0 1u
+* tstop: the final values are read 200 us after READY (48.84 us), at 248.84 us; 3 us of margin.
+.tran 100n 252u 0 1u
 
 .control
 set num_threads=1

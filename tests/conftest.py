@@ -50,3 +50,19 @@ def leaf_netlists():
         assert path.is_file(), f"{path} is missing: run `make netlist` first"
         nets[cell] = path
     return nets
+
+
+# Figures that tests report (the SNDR code's tests): printed in pytest's summary on every run, passed or not.
+_REPORTED = []
+
+
+@pytest.fixture
+def report_line():
+    return _REPORTED.append
+
+
+def pytest_terminal_summary(terminalreporter):
+    if _REPORTED:
+        terminalreporter.section("figures reported by tests")
+        for line in _REPORTED:
+            terminalreporter.write_line(line)
