@@ -44,12 +44,14 @@ XLR ready 0 0 vddl vddl ready_l sky130_fd_sc_hd__inv_1
 * tolerance": 2.2 uV at most over 40 cycles against 1.3 uV at reltol 1e-5). It also accepted, about once in
 * 2,500 cycles, a step in which the comparator's SR latch flipped with its inputs held (design notes, "Latch
 * flips in the solver"); the default chgtol costs 65 % more a cycle, past CI's budget, so it stays for now.
-.options method=gear xtrtol=7 klu chgtol=1e-13
+* bypass=1: ngspice reuses a device's last evaluation while its terminal voltages move less than the
+* tolerances; a quarter less time a cycle, converged against reltol 1e-5 (design notes, "Device bypass").
+.options method=gear xtrtol=7 klu chgtol=1e-13 bypass=1
 .save v(en) v(ready) v(xm.xcore.vocm) v(xm.xcore.vcmi) v(xm.xcore.outp1) v(xm.xcore.outn1)
 + v(xm.xcore.outp2) v(xm.xcore.outn2) @m.xm.xcore.xbias.xmpo1.msky130_fd_pr__pfet_01v8[id]
 + v(xm.xcore.xint1.sp) v(xm.xcore.xint1.sn)
-* tstop: the final values are read 200 us after READY (48.84 us), at 248.84 us; 3 us of margin.
-.tran 100n 252u 0 1u
+* tstop: the final values are read 200 us after READY (56.66 us: EN rises at 20 us), at 256.66 us; 3 us of margin.
+.tran 100n 260u 0 1u
 
 .control
 set num_threads=1
@@ -92,5 +94,10 @@ echo "sum_cm_error_mv = $&sum_cm_error_mv"
 echo "wake_us = $&wake_us"
 echo "bias_error_pct = $&bias_error_pct"
 echo "cm_error_mv = $&cm_error_mv"
+* The waveform for the datasheet's wake-up plot (docs/plots.py, `make plots`), written in this run's folder.
+let ib1_ua_t = abs(ib1)*1e6
+set wr_vecnames
+set wr_singlescale
+wrdata wakeup_wave.txt v(en) v(ready) ib1_ua_t v(xm.xcore.vocm) v(xm.xcore.vcmi) cm1 cm2
 .endc
 .end

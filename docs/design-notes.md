@@ -49,6 +49,20 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   significant bit of the Verilog vector. Fix: the co-simulation wrapper orders its vectors MSB first, and
   says so.
 
+- **Logic bench: a glitch that ended exactly on a CLK rise raced the reference model and the RTL.** In
+  zero-delay RTL a release on the clock edge is an event-order race, not a test. Fix: the bench's RST_N and EN
+  events stay off the clock grid (0.05 ns to 1 ns from either edge, 12 places a cycle), and any exact
+  coincidence is counted as a failure rather than simulated (rtl/tb/pulsdm_seq_tb.sv).
+- **Logic bench hung on a broken design.** Cause: waits for READY with no bound. Fix: every wait counts CLK
+  rises and fails after a bound; the reset test likewise stopped waiting on a stopped clock.
+- **Flow: a false path to the outputs matched nothing.** OpenSTA does not time a flop's clear-to-Q arc by
+  default, so no path ran from RST_N or EN to the outputs; the false path was removed, and the SDC says that
+  these arcs are untimed (a scratch run with them on read EN to int_rst 2.3 ns at the slow corner).
+- **Checks of the logic bench (2026-12-24, scratch copies, not in CI):** besides the planted early count
+  (tests/faults/seq_count_early.patch: 106,787 failures of 3.72 million checks), eight other deliberate slips
+  were each caught (count a cycle early or late, one synchroniser flop, synchronous reset only, power-down on
+  RST_N only, count not cleared, done not cleared, clk_en delayed): 31k to 598k failures each.
+
 ## Integrators (pulsdm_integ1, pulsdm_integ2)
 
 - **Output CM sat 47 mV low.** Cause: the PMOS mirror's diode and tail used different finger widths,
@@ -152,6 +166,43 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   minutes on the schematic (+13 %), the same track_error (0.00078) and idd_ua 25.45 against 25.42 uA. On
   the eight-core figure above that is about 1.35 s a cycle, under L-4's 1.4 s; CI's whole run with it took 82.5
   minutes on a clean clone (commit 4d682e9, both configurations), inside the 90-minute budget.
+
+## Device bypass (CI budget with the model, agreement and flow added)
+
+- **What failed.** With agreement's ten 256-cycle whole-core runs, the model bench and its planted fault, and
+  the flow added, CI's whole run was projected at about 97 minutes (the 82.5 minutes of commit 4d682e9 at
+  about 37,400 CPU-seconds, plus about 7,400), past the 90-minute budget.
+- **Where the time goes.** A 12-cycle dc_track run at tt (build/hx/agr, 2026-12-24, ngspice's rusage): 9,491
+  timepoints of which 2,411 rejected by the truncation check, 4.7 Newton iterations a timepoint, and the
+  matrix load (device evaluation) 70 % of the time. Raising itl4 to 25 or 40 changed nothing (no timepoint
+  failed to converge; the rejections are all truncation). In a cycle the accepted points fall in two bursts an
+  edge: 0 to 5 ns after the CLK edge (the input gate) and 25 to 30 ns (the phases switching together).
+- **Fix.** ngspice's device bypass (`.options bypass=1`): a device's last evaluation is reused while its
+  terminal voltages move less than the tolerances (reltol, vntol); no tolerance is changed. 12-cycle run: 38 s
+  against 44 to 47 s; the integ1_psrr deck at tt: 353 s against 449 s side by side. Set in the four
+  whole-core decks (dc_track, integ1_psrr, wakeup, powerdown). The decks also stop 3 to 4 us after their last
+  measure instead of 15 to 35 us (READY rises at 48.84 us at every corner: EN at 10 us, two synchroniser and
+  eight counted cycles of the bench clock; 56.66 us in wakeup, whose EN rises at 20 us); the simulated
+  trajectory up to the stop is unchanged (the maximum step is set, 1 us).
+- **Converged (design review L-1, L-6), 2026-12-24, scratch runs (build/hx/conv, build/hx/agr):**
+
+  | run | setting | \|X_eq(1 kHz)\| | psrr_db | x_eq mean | x_eq std |
+  |---|---|---|---|---|---|
+  | a | integ1_psrr at tt, nominal, the decks' setting before (reltol 1e-4, chgtol 1e-13) | 5.718 uV | 70.88 | -0.0051 mV | 0.0206 mV |
+  | b | as a, with bypass | 6.270 uV | 70.08 | -0.0024 mV | 0.0210 mV |
+  | c | reltol 1e-5, default chgtol, no bypass | 5.628 uV | 71.01 | -0.0045 mV | 0.0227 mV |
+
+  b lies 0.64 uV from c, where L-6 allows 3.5 uV; its mean lies 0.002 mV from c (L-1: 0.05 mV) and its spread 7 % under c (L-1: 10 %).
+  (The extracted integ1's 1 kHz term, near 5.7 uV and 71 dB at tt, is therefore the circuit's, not the
+  simulator's: the 1e-5 run reads the same.) v1 across phase 1 over 42 cycles of a 40-cycle dc_track copy at
+  xdc 0.25: the shift from the end of phase 2 to the end of phase 1 is 254.2 uV at most (252.8 rms) without
+  bypass and 253.7 uV (251.0 rms) with it, that is the same; its size is the OTA's finite gain across the
+  change of feedback factor (about -1.08 mV per volt of v1 plus 0.19 mV), which this measure, taken at the
+  end of phase 1 rather than across the kick, includes.
+- Power-down current with bypass, ff_hot at 70 C (`signoff sim ... powerdown --corner ff_hot`, build/hx/pd_byp):
+  ipd 6.81 nA and pd_clk_stopped_high 1.17 nA, against 6.67 and 1.18 nA without it (CI run of 4d682e9).
+- **Not shown:** whether bypass changes the rate of the solver's latch flips (next section); the psrr post
+  script still refuses a record that holds one.
 
 ## Latch flips in the solver
 
