@@ -5,6 +5,8 @@
 #   make layout             integ1 drawn by layout/pulsdm_integ1.tcl -> build/layout/pulsdm_integ1.mag, .gds
 #   make layout-png         docs/integ1_layout.png from that GDS (layout/plot_layout.py)
 #   make crossings          each block's shortest bench at the crossing corners (sweeps/crossings.toml; not in CI)
+#   make logic, make flow   the sequencer's bench and reset test, its stock OpenROAD flow, by hand
+#   make plots              the datasheet's curves: model and wakeup benches through signoff, then docs/plots.py
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -45,8 +47,11 @@ pytest: netlist rtl layout
 
 # Both configurations in signoff/: integ1 drawn (drc, lvs, pex, its own row), then the whole modulator.
 # Each verdict is kept; the target fails if either run fails.
+# integ1.toml (a few minutes) runs beside pulsdm.toml, its output kept in build/signoff_integ1.log and printed
+# after; the cores are shared.
 signoff: netlist rtl layout
-	signoff run signoff/integ1.toml; a=$$?; signoff run signoff/pulsdm.toml; b=$$?; \
+	signoff run signoff/integ1.toml > build/signoff_integ1.log 2>&1 & p=$$!; \
+	  signoff run signoff/pulsdm.toml; b=$$?; wait $$p; a=$$?; cat build/signoff_integ1.log; \
 	  echo "signoff: integ1.toml exit $$a, pulsdm.toml exit $$b"; test $$a -eq 0 -a $$b -eq 0
 
 test: netlist rtl layout pytest signoff
@@ -78,3 +83,20 @@ layout:
 # The layout picture in docs/ (KLayout's Python module, which $(PYTHON_EXE) has).
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/pulsdm_integ1.gds docs/integ1_layout.png
+
+# The sequencer by hand (CI runs the same scripts as signoff's command benches logic_bench, logic_reset, flow).
+.PHONY: logic flow plots
+logic:
+	bash benches/logic_bench.sh && bash benches/logic_reset.sh
+
+flow:
+	bash flow/run_flow.sh
+
+# The datasheet's curves: the model bench at PLOT_CORNER (the corner of the lowest sndr in the last CI run)
+# and the wake-up bench at tt, through signoff, then docs/plots.py writes docs/spectrum.png,
+# docs/sndr_vs_amplitude.png and docs/wakeup.png from those runs.
+PLOT_CORNER ?= ss_hot
+plots: netlist rtl layout
+	signoff sim signoff/pulsdm.toml model --corner $(PLOT_CORNER) --out build/plots/model
+	signoff sim signoff/pulsdm.toml wakeup --corner tt --out build/plots/wakeup
+	$(PYTHON) docs/plots.py build/plots docs $(PLOT_CORNER)

@@ -521,7 +521,7 @@ foreach key [array names TR] {
 # ================================================================ labels: every port, and the probed nets
 set PORTS {VDD VSS INP INN VREFP VREFN VCMI VOCM IB PD PDB RST RSTB P1 P1B P1D P1DB P2 P2B P2D P2DB
            DACP DACPB DACN DACNB OUTP OUTN}
-set PROBES {SP SN LP LN RP RN}
+set PROBES {SP SN LP LN RP RN CMC}
 proc labelnet {net idx} {
     global CH TR
     foreach c {C4 C3 C2 C1 C0 C5} {

@@ -2,7 +2,9 @@
 
 Under a layout fault a deck reaches only nets labelled in the top cell, so the built .mag
 (build/layout/pulsdm_integ1.mag, from `make layout`) must carry a label on metal for each subcircuit port
-and for the summing nodes SP/SN, the left sampling plates LP/LN and the right plates RP/RN."""
+and for the summing nodes SP/SN, the left sampling plates LP/LN, the right plates RP/RN and the CMFB node CMC
+(which the model bench holds at its operating point). A further test reads every bench for the inner nets of
+integ1 that it probes, so that a new probe cannot go unlabelled."""
 import re
 
 import pytest
@@ -11,7 +13,7 @@ from conftest import ROOT, subckts
 
 MAG = ROOT / "build" / "layout" / "pulsdm_integ1.mag"
 NETLIST = ROOT / "build" / "xschem" / "pulsdm_integ1.spice"
-PROBED = ["SP", "SN", "LP", "LN", "RP", "RN"]
+PROBED = ["SP", "SN", "LP", "LN", "RP", "RN", "CMC"]
 PORTS = ["VDD", "VSS", "INP", "INN", "VREFP", "VREFN", "VCMI", "VOCM", "IB", "PD", "PDB", "RST", "RSTB",
          "P1", "P1B", "P1D", "P1DB", "P2", "P2B", "P2D", "P2DB", "DACP", "DACPB", "DACN", "DACNB",
          "OUTP", "OUTN"]
@@ -51,3 +53,20 @@ def test_ports_are_ports():
               for a, b in zip(text, text[1:]) if re.match(r"^[rf]label", a) and b.startswith("port ")}
     missing = [p for p in PORTS if p not in ported]
     assert not missing, f"labels without a port: {missing}"
+
+
+def test_every_probe_of_the_benches_is_listed():
+    """Inner nets of integ1 reached by a bench (x1.NET in the block benches, where X1 is pulsdm_integ1, or
+    xint1.NET inside the core) are all in PROBED."""
+    probed = set()
+    for path in sorted((ROOT / "benches").glob("*")):
+        if path.suffix not in (".sp", ".py", ".spice"):
+            continue
+        text = path.read_text()
+        if path.suffix == ".sp" or path.suffix == ".py":
+            if re.search(r"^X1\s.*pulsdm_integ1\s*$", text, re.M | re.I) or "x1.sp" in text.lower():
+                probed |= {m.upper() for m in re.findall(r"\bx1\.([a-z0-9_]+)", text, re.I)}
+        probed |= {m.upper() for m in re.findall(r"\bxint1\.([a-z0-9_]+)", text, re.I)}
+    assert probed, "no bench probes an inner net of integ1: the scan found nothing"
+    missing = sorted(probed - set(PROBED))
+    assert not missing, f"probed in a bench but not in the label list: {missing}"
