@@ -95,7 +95,7 @@ flow:
 # The datasheet's curves: the model bench at PLOT_CORNER (the corner of the lowest sndr in the last CI run)
 # and the wake-up bench at tt, through signoff, then docs/plots.py writes docs/spectrum.png,
 # docs/sndr_vs_amplitude.png and docs/wakeup.png from those runs.
-PLOT_CORNER ?= ss_hot
+PLOT_CORNER ?= ff_hot
 plots: netlist rtl layout
 	signoff sim signoff/pulsdm.toml model --corner $(PLOT_CORNER) --out build/plots/model
 	signoff sim signoff/pulsdm.toml wakeup --corner tt --out build/plots/wakeup
