@@ -1,0 +1,138 @@
+# pulsdm datasheet
+
+Second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator, hard macro on SKY130
+(sky130A, 1.8 V devices, cap_mim_m3_1 capacitors), for one biopotential (ECG) channel of a wearable patch.
+
+| | |
+|---|---|
+| Clock | 256 kHz (CLK), 40 % to 60 % duty |
+| Oversampling ratio | 256 (signal band 0.5 Hz to 500 Hz) |
+| Output | 1-bit stream DOUT, one bit a CLK period; ones density (1 + x)/2 for an input x in full-scale units |
+| Full scale | +-1.2 V differential peak, input common mode 0.9 V |
+| SNDR target | 78 dB over 0.5 Hz to 500 Hz at a -6 dBFS tone (the specification) |
+| Noise transfer | NTF(z) = (1 - z^-1)^2, STF(z) = z^-2 (Boser-Wooley loop, a1 = 0.2, a2 = 0.5, b = 0.4) |
+| Supply | 1.62 V to 1.98 V, -10 C to 70 C |
+| Wake-up | EN (and RST_N) high to READY in 2 + 8 CLK cycles, 39 us at 256 kHz |
+
+The figures in this datasheet come from simulation only (ngspice 45 with the kit's models; no silicon). Each
+figure says where it comes from: the behavioural **model** (parameters from block simulations at the corner),
+the **schematic** (xschem leaves, hand-SPICE top with estimated wire loads), or the **extracted layout**
+(integrator 1, drawn in Magic, capacitance extracted). Integrator 1 is the extracted layout in every transistor
+bench; the other blocks are schematics.
+
+## Block diagram
+
+```
+                 VREFP VREFN (1.5 V, 0.3 V)
+                      |   |
+  INP ---+      +-----v---v-----+        +---------------+        +-------------+
+  INN ---+----->| pulsdm_integ1 |--v1--->| pulsdm_integ2 |--v2--->| pulsdm_comp |--Q/QB--+--> DOUT (kit buf)
+                | OTA1, Cs1 1 pF|        | OTA2, Cs2 0.5 |        | StrongARM + |        |
+                | Ci1 5 pF, DAC |        | Ci2 1, Cd2 0.2|        | NAND SR     |        |
+                +---^-------^---+        +---^-------^---+        +------^------+        |
+                    |       |  phases, DAC   |       |                   | CLKC          |
+                    |       +----------------+-------+---------+---------+               |
+                    |  IB1, VOCM, VCMI       | IB2             |                         |
+                +---+------------------------+--+      +-------+--------+                |
+                |  pulsdm_bias (constant-gm,    |      | pulsdm_clkgen  |<---- Q/QB -----+
+                |  start-up, power-down)        |      | CLK gate, non- |
+                +---------------^---------------+      | overlap phases |<---- CLK
+                                | PD                   +-------^--------+
+                +---------------+---------------------------+  | CLK_EN, PD
+  RST_N, EN --->| pulsdm_seq (SystemVerilog): async power-down,|--+
+  CLK --------->| 2-flop release, N = 8 reset cycles, READY    |---> READY
+                +-----------------------------------------------+
+```
+
+In phase 1 (CLK high) integrator 1 samples the input on Cs1 and integrator 2 samples v1; the comparator
+decides on v2 at the start of phase 1 and its SR latch holds the decision to the next strobe. In phase 2 both
+integrators integrate and the 1-bit DAC puts +-Vref on the sampling capacitors by the decision. Sampling is
+bottom-plate (delayed left-plate phases).
+
+![Integrator 1 as drawn (docs/integ1_layout.png, `make layout-png`)](integ1_layout.png)
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 1.62 V to 1.98 V | analog and digital supply of the macro |
+| VSS | supply | 0 V | ground, substrate |
+| INP, INN | analog input | 0.9 V common mode, +-1.2 V differential peak full scale | differential input; x = (INP - INN) / 1.2 V. Driven through up to 1 kohm a side (the benches' source) |
+| VREFP, VREFN | analog input | 1.5 V, 0.3 V | DAC references (Vref = 1.2 V differential); each driven through up to 200 ohm, no off-chip capacitor needed; at most 2 pC drawn a cycle a pin (budget) |
+| CLK | digital input | VDD levels | 256 kHz clock, 40 % to 60 % duty; phase 1 while high |
+| RST_N | digital input, asynchronous | VDD levels | low: power-down at once; its rise is synchronised |
+| EN | digital input, asynchronous | VDD levels | low: power-down at once; its rise is synchronised |
+| DOUT | digital output | VDD levels | bitstream: high for y = +1. Valid from 150 ns after CLK rises to the next rise; sample it on CLK falling. Drives 20 fF and a kit inverter (benches' load) |
+| READY | digital output | VDD levels | high once the counted reset is done: DOUT is valid |
+
+## Operating conditions
+
+| condition | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 | V |
+| temperature | -10 | 27 | 70 | C |
+| CLK frequency | | 256 | | kHz |
+| CLK duty | 40 | 50 | 60 | % |
+| CLK edges (benches) | | 5 | | ns |
+| input common mode | | 0.9 | | V |
+| input, differential | -1.2 | | +1.2 | V |
+| input source impedance (benches) | | 1 | | kohm a side |
+| VREFP, VREFN | | 1.5, 0.3 | | V |
+| reference source impedance (benches) | | 200 | | ohm |
+| process corners signed off | ss, tt, ff (sky130A) with the supply and temperature of the corner table below | | | |
+
+Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -10 C, resistors and capacitors high), ss_hot (1.62 V, 70 C, high),
+ff_cold (1.98 V, -10 C, low), ff_hot (1.98 V, 70 C, low); mismatch by fixed-seed samples where the
+specification asks for it.
+
+## Normal operation
+
+With RST_N and EN high and READY high, the macro converts continuously: one bit a CLK period on DOUT. The
+ones density over a record is (1 + x)/2 for a DC input x in full-scale units (x = (INP - INN)/1.2 V); a
+decimation filter (not part of this macro; a sinc-cubed decimator is planned) recovers the signal over
+0.5 Hz to 500 Hz. The input is sampled on phase 1 (CLK high). Keep |x| at or below 0.6 for the tracking
+figures of the table; near full scale integrator 2 clips first and the loop recovers within 256 cycles after
+1.5 FS (plan's analysis).
+
+Active supply current and the figures of every row are in the results table below.
+
+## Special cases
+
+**Power-down.** RST_N low or EN low puts the macro into power-down at once, with or without a running clock:
+the bias is off and its start-up disarmed, the clock is gated at the CLK input gate, the phases are held, the
+integrators are held in reset, and READY falls. Every gate input then sits at a rail.
+
+**Wake-up.** When both RST_N and EN are high, their release passes a two-flop synchroniser on CLK; the bias and
+the clock gate are enabled, and the integrators are held in reset for N = 8 counted CLK cycles (the summing
+nodes tied to VCMI, the outputs shorted), then READY rises and DOUT is valid. Any fall of RST_N or EN during
+the count restarts it from power-down; no release shortens it. The wake-up time is 2 + 8 cycles of CLK after
+the release (39 us at 256 kHz, plus up to one cycle for the first edge).
+
+## Results
+
+The table below lists every row of the specification and of the project's own budget with its figure at each
+corner. Model rows come from the behavioural model with parameters from block simulations at that corner;
+transistor rows from the whole macro or the block in place. Pending rows and their reasons are in
+signoff/pending.
+
+<!-- results:begin -->
+<!-- results:end -->
+
+## Curves
+
+The plots are drawn by docs/plots.py from the runs of `make plots` (recorded make target), which simulates the
+model bench at the corner named in each plot and the wake-up bench at tt.
+
+![Model output spectrum at -6 dBFS (docs/spectrum.png)](spectrum.png)
+
+![SNDR against input amplitude, model (docs/sndr_vs_amplitude.png)](sndr_vs_amplitude.png)
+
+![Wake-up on transistors (docs/wakeup.png)](wakeup.png)
+
+## Limits of this datasheet
+
+- Noise of the clocked circuit is an estimate: ngspice has no periodic noise analysis, and its devices are
+  silent in a transient. The model takes each OTA's noise from .noise in its integrator's configuration and
+  the sampling capacitors' kT/C, and says so.
+- Only integrator 1 is drawn; the other blocks are schematics with estimated wire loads.
+- Open items are listed in signoff/pending.
