@@ -4,7 +4,8 @@
 
 RUN_DIR is a `signoff run signoff/pulsdm.toml` output folder (spec/values.csv, report.json), INTEG1_RUN_DIR the one of
 signoff/integ1.toml. The table replaces the text between the markers <!-- results:begin --> and
-<!-- results:end --> in each file named, so that the README and the datasheet carry the same figures. Every cell is
+<!-- results:end --> in each file named, so that the README and the datasheet carry the same figures, and, where
+a file has the markers <!-- model:begin --> and <!-- model:end -->, the model bench's parameters at each corner. Every cell is
 a figure of values.csv; the state column is signoff's verdict for the row (report.json), and the source column
 says what was simulated. Nothing here is typed in by hand but the words of the source column.
 """
@@ -26,6 +27,24 @@ SOURCE = {
     "flow": "routed layout of the sequencer (ORFS, sky130hd), OpenSTA",
 }
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
+MBEGIN, MEND = "<!-- model:begin -->", "<!-- model:end -->"
+MODEL_ROWS = [   # (printed name, what it is) of the model bench's parameters shown in the datasheet
+    ("ota1_gain_db", "OTA1 DC gain in its integrator (dB)"),
+    ("ota2_gain_db", "OTA2 DC gain in its integrator (dB)"),
+    ("v1_swing_v", "integrator 1 swing, differential (V)"),
+    ("v2_swing_v", "integrator 2 swing, differential (V)"),
+    ("comp_offset_mv", "comparator offset, nominal devices (mV; 0 is below the fine ramp's 0.08 mV step)"),
+    ("comp_hyst_mv", "comparator hysteresis (mV; as offset)"),
+    ("ktc_cs1_uv", "kT/C of Cs1, in band, input-referred (uV, estimate)"),
+    ("ota1_thermal_inband_uv", "OTA1 thermal noise in band (uV, estimate from .noise)"),
+    ("ota1_flicker_inband_uv", "OTA1 flicker noise in band (uV, estimate from .noise)"),
+    ("xeq_per_v", "supply coupling into integrator 1's input (V per V of ripple)"),
+    ("v1_per_v", "supply coupling into v1 (V per V of ripple)"),
+    ("ron_max_kohm", "largest switch on-resistance, 0.3 to 1.5 V (kohm)"),
+    ("settle_eps_max", "largest switch settling error in a phase"),
+    ("sndr_noiseless_db", "model SNDR at -6 dBFS with its noise sources off (dB)"),
+    ("sndr_db", "model SNDR at -6 dBFS (dB; row sndr)"),
+]
 
 
 def rows_of(config):
@@ -39,7 +58,7 @@ def rows_of(config):
 
 
 def fmt(v):
-    return f"{v:.4g}"
+    return "0" if abs(v) < 1e-12 else f"{v:.4g}"
 
 
 def cells(values, row, corner):
@@ -102,15 +121,39 @@ def table(run, integ1_run, label):
     return "\n".join(lines)
 
 
+def model_table(run, label):
+    """The model bench's printed parameters at each corner (its command.log in the run folder)."""
+    printed = {}
+    for c in CORNERS:
+        log = pathlib.Path(run) / "spec" / "model" / c / "command.log"
+        if not log.is_file():
+            sys.exit(f"tables: {log} is missing: the model bench did not run at {c}")
+        printed[c] = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", log.read_text(), re.M))
+    lines = [f"Parameters printed by the model bench in {label} (block simulations at each corner; integ1 extracted, "
+             "the other blocks schematic). Written by docs/tables.py from the bench's logs.", "",
+             "| parameter | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for name, what in MODEL_ROWS:
+        lines.append(f"| {what} | " + " | ".join(fmt(float(printed[c][name])) if name in printed[c] else "not printed"
+                                                for c in CORNERS) + " |")
+    return "\n".join(lines)
+
+
+def insert(doc, begin, end, text, f):
+    if doc.count(begin) != 1 or doc.count(end) != 1:
+        sys.exit(f"{f}: needs one {begin} and one {end}")
+    return re.sub(re.escape(begin) + ".*?" + re.escape(end), lambda m: f"{begin}\n{text}\n{end}", doc, flags=re.S)
+
+
 def main():
     run, integ1_run, label, *files = sys.argv[1:]
     text = table(run, integ1_run, label)
+    mtext = None
     for f in files:
         p = pathlib.Path(f)
-        doc = p.read_text()
-        if doc.count(BEGIN) != 1 or doc.count(END) != 1:
-            sys.exit(f"{f}: needs one {BEGIN} and one {END}")
-        doc = re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda m: f"{BEGIN}\n{text}\n{END}", doc, flags=re.S)
+        doc = insert(p.read_text(), BEGIN, END, text, f)
+        if MBEGIN in doc:
+            mtext = mtext or model_table(run, label)
+            doc = insert(doc, MBEGIN, MEND, mtext, f)
         p.write_text(doc)
         print(f"tables: wrote the results table into {f}")
 

@@ -167,6 +167,38 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   the eight-core figure above that is about 1.35 s a cycle, under L-4's 1.4 s; CI's whole run with it took 82.5
   minutes on a clean clone (commit 4d682e9, both configurations), inside the 90-minute budget.
 
+## Behavioural model and its parameter bench (model/, benches/model_bench.py, benches/agreement.py)
+
+- **A held integrator had false operating points.** Holding the integrator in phase 2 by DC levels leaves the
+  summing nodes and each SC-CMFB node CMC floating, and early versions of the ota deck converged to states
+  with negative node voltages. Fix: a bench servo through 1e14 H inductors (a short at DC, open from 0.1 Hz
+  up) holds the summing nodes and CMC where the running circuit puts them, the bias is taken from an
+  operating point with every switch path closed, and the bench refuses an operating point whose VCMI, VOCM,
+  IB, output CM or output differential is off. Check: OTA1's gain from it reads 76.47 / 75.39 / 76.08 /
+  76.82 / 77.27 dB at the five corners, against ota1_gain's transient 76.49 / 75.40 / 76.11 / 76.83 / 77.29.
+- **klu broke the short supply-coupling transient** (36 Newton iterations a timepoint, 65 s for 3 cycles);
+  without klu it takes 2.5 s, so that deck runs on the default solver.
+- **One number for supply coupling did not fit.** A single x_eq per volt read 3.1e-3 at 16 kHz and 0.68e-3 at
+  4 kHz: the coupling has an input term and a term into v1 itself, which x_eq sees differentiated. Fix: the psr
+  deck (72 cycles, 4 kHz, 50 mV) fits both, k_in (xeq_per_v) and k_out (v1_per_v). Its 1 kHz prediction at tt
+  is 70.0 dB; the whole-core integ1_psrr deck, nominal, reads 70.1 to 71.0 dB.
+- **Figures of the bench (scratch runs, 2026-12-24, `signoff sim` at each corner, build/hm):** sndr_db 88.39
+  (tt), 88.73 (ss_cold), 88.22 (ss_hot), 88.56 (ff_cold), 87.88 dB (ff_hot); OTA1 flicker in band 10.5 to
+  11.2 uV, thermal 6.9 to 8.7 uV, kT/C of Cs1 7.1 to 9.2 uV (estimates); 81 to 90 s of one core a corner. The
+  model with ideal blocks gives the ideal loop's bitstream exactly (tests/test_model.py). CI's figures are in
+  the README.
+- **Thin margin:** at ss_hot v1's swing (where OTA1's gain in place has fallen 6 dB) is 0.725 V differential,
+  against the ideal loop's 0.66 V peak at -6 dBFS; the SNDR curve against amplitude at that corner overloads
+  above -4 dBFS (make plots).
+- **Planted fault, first cut too gentle.** OTA1's pair at W 0.42 um, L 0.35 um but still three fingers a side
+  (0.44 um2) raised OTA1's flicker in band from 11 to 47 uV and left sndr at 78.95 dB at tt, a pass (scratch
+  copy build/hx/pt2). One device of the kit's minimum size a side (0.147 um2, the patch as it stands) reads
+  73.99 dB at tt and 73.84 dB at ss_cold (flicker 86 to 88 uV), a fail; the patched layout matches its
+  patched schematic in lvs.
+- **Agreement (scratch run at tt, 2026-12-24, build/hx/agr_tt):** ones density 0.625 and 0.375 at +0.25 and
+  -0.25 on the transistors and on the model, density_error 0; 6.3 minutes of wall time with the two
+  transistor runs side by side.
+
 ## Device bypass (CI budget with the model, agreement and flow added)
 
 - **What failed.** With agreement's ten 256-cycle whole-core runs, the model bench and its planted fault, and
