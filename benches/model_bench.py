@@ -73,6 +73,20 @@ FAILED = re.compile(r"^\s*Error|simulation\(s\) aborted|Transient solution faile
                     r"|no such vector", re.M)
 
 
+# Integrator 1 loaded by integrator 2 (its next stage) and integrator 2 by the comparator's input gates, with
+# the references through their 200 ohm: the block as both the ota and psr decks simulate it.
+INTEG_PAIR = """RRP vrefp_s vrefp 200
+RRN vrefn_s vrefn 200
+X1 vdd 0 inp inn vrefp vrefn vcmi vocm ib1 pd pdb rst rstb p1 p1b p1d p1db p2 p2b p2d p2db
++ dacp dacpb dacn dacnb v1p v1n pulsdm_integ1
+X2 vdd 0 v1p v1n vrefp vrefn vcmi vocm ib2 pd pdb rst rstb p1 p1b p1d p1db p2 p2b p2d p2db
++ dacp dacpb dacn dacnb v2p v2n pulsdm_integ2
+* integ2's load: the comparator's input gates, about 5 fF a side
+CLP v2p 0 5f
+CLN v2n 0 5f
+"""
+
+
 class BenchError(RuntimeError):
     """A block simulation failed or gave no usable result."""
 
@@ -236,16 +250,7 @@ ERP vrp_e 0 acin 0 0.5
 ERN vrn_e 0 acin 0 -0.5
 VRP vrefp_s vrp_e 1.5
 VRN vrefn_s vrn_e 0.3
-RRP vrefp_s vrefp 200
-RRN vrefn_s vrefn 200
-X1 vdd 0 inp inn vrefp vrefn vcmi vocm ib1 pd pdb rst rstb p1 p1b p1d p1db p2 p2b p2d p2db
-+ dacp dacpb dacn dacnb v1p v1n pulsdm_integ1
-X2 vdd 0 v1p v1n vrefp vrefn vcmi vocm ib2 pd pdb rst rstb p1 p1b p1d p1db p2 p2b p2d p2db
-+ dacp dacpb dacn dacnb v2p v2n pulsdm_integ2
-* integ2's load: the comparator's input gates, about 5 fF a side
-CLP v2p 0 5f
-CLN v2n 0 5f
-* DC servo (see the script's docstring). References: tracking the bias in the first operating point
+{INTEG_PAIR}* DC servo (see the script's docstring). References: tracking the bias in the first operating point
 * (VSEL = 1, every switch closed, which agrees with the servo), then held at fixed values (VSEL = 0), so that
 * no sweep point can pull the bias elsewhere; in phase 2 they are set once more to the bias's outputs there
 * (with every switch closed the outputs' current imbalance flows into VOCM and moves it by about 26 mV).
@@ -483,15 +488,7 @@ RINP inp_s inp 1k
 RINN inn_s inn 1k
 VRP vrefp_s 0 1.5
 VRN vrefn_s 0 0.3
-RRP vrefp_s vrefp 200
-RRN vrefn_s vrefn 200
-X1 vdd 0 inp inn vrefp vrefn vcmi vocm ib1 pd pdb rst rstb p1 p1b p1d p1db p2 p2b p2d p2db
-+ dacp dacpb dacn dacnb v1p v1n pulsdm_integ1
-X2 vdd 0 v1p v1n vrefp vrefn vcmi vocm ib2 pd pdb rst rstb p1 p1b p1d p1db p2 p2b p2d p2db
-+ dacp dacpb dacn dacnb v2p v2n pulsdm_integ2
-CLP v2p 0 5f
-CLN v2n 0 5f
-* gear (design notes: trapezoidal drift of kit FET currents). No klu: in this deck it took 36 Newton
+{INTEG_PAIR}* gear (design notes: trapezoidal drift of kit FET currents). No klu: in this deck it took 36 Newton
 * iterations a timepoint (128k for 3 cycles, 65 s) against under 5 without it.
 .options method=gear
 .control
