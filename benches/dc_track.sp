@@ -47,9 +47,9 @@ Vncount ncn 0 {ncount}
 * tolerance": 2.2 uV at most over 40 cycles against 1.3 uV at reltol 1e-5). It also accepted, about once in
 * 2,500 cycles, a step in which the comparator's SR latch flipped with its inputs held (design notes, "Latch
 * flips in the solver"); the default chgtol costs 65 % more a cycle, past CI's budget, so it stays for now.
-* bypass=1: ngspice reuses a device's last evaluation while its terminal voltages move less than the
-* tolerances; a quarter less time a cycle, converged against reltol 1e-5 (design notes, "Device bypass").
-.options method=gear xtrtol=7 klu chgtol=1e-13 bypass=1
+* No device bypass: with it a DAC-select gate failed to switch in one cycle of 10,000 (design notes,
+* "Device bypass").
+.options method=gear xtrtol=7 klu chgtol=1e-13
 .save v(dout) v(ready) i(vdd) v(xdcn) v(ncn)
 * tstop: READY rises at 48.84 us at every corner; the count and the current average end ncount cycles later,
 * at 2048.8 us for 512 (1048.8 us for 256); 4 us of margin.

@@ -58,9 +58,9 @@ XLR ready 0 0 vddl vddl ready_l sky130_fd_sc_hd__inv_1
 * tolerance": 2.2 uV at most over 40 cycles against 1.3 uV at reltol 1e-5). It also accepted, about once in
 * 2,500 cycles, a step in which the comparator's SR latch flipped with its inputs held (design notes, "Latch
 * flips in the solver"); the default chgtol costs 65 % more a cycle, past CI's budget, so it stays for now.
-* bypass=1: ngspice reuses a device's last evaluation while its terminal voltages move less than the
-* tolerances; a quarter less time a cycle, converged against reltol 1e-5 (design notes, "Device bypass").
-.options method=gear xtrtol=7 klu chgtol=1e-13 bypass=1
+* No device bypass: with it a DAC-select gate failed to switch in one cycle of 10,000 (design notes,
+* "Device bypass").
+.options method=gear xtrtol=7 klu chgtol=1e-13
 .save v(vddl) v(clk) v(ready) v(dout) v(xm.xcore.p1) v(xm.xcore.outp1) v(xm.xcore.outn1)
 * Stop: EN rises at 10 us and the wakeup row allows 60 us to READY, so READY comes by 70 us; then
 * 8 settling cycles, 257 instants and 3 cycles of margin after the last one.

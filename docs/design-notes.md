@@ -209,11 +209,11 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   matrix load (device evaluation) 70 % of the time. Raising itl4 to 25 or 40 changed nothing (no timepoint
   failed to converge; the rejections are all truncation). In a cycle the accepted points fall in two bursts an
   edge: 0 to 5 ns after the CLK edge (the input gate) and 25 to 30 ns (the phases switching together).
-- **Fix.** ngspice's device bypass (`.options bypass=1`): a device's last evaluation is reused while its
+- **Tried.** ngspice's device bypass (`.options bypass=1`): a device's last evaluation is reused while its
   terminal voltages move less than the tolerances (reltol, vntol); no tolerance is changed. 12-cycle run: 38 s
   against 44 to 47 s; the integ1_psrr deck at tt: 353 s against 449 s side by side. Set in the four
   whole-core decks (dc_track, integ1_psrr, wakeup, powerdown). The decks also stop 3 to 4 us after their last
-  measure instead of 15 to 35 us (READY rises at 48.84 us at every corner: EN at 10 us, two synchroniser and
+  measure instead of 15 to 35 us, which is kept (READY rises at 48.84 us at every corner: EN at 10 us, two synchroniser and
   eight counted cycles of the bench clock; 56.66 us in wakeup, whose EN rises at 20 us); the simulated
   trajectory up to the stop is unchanged (the maximum step is set, 1 us).
 - **Converged (design review L-1, L-6), 2026-12-24, scratch runs (build/hx/conv, build/hx/agr):**
@@ -233,8 +233,17 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   end of phase 1 rather than across the kick, includes.
 - Power-down current with bypass, ff_hot at 70 C (`signoff sim ... powerdown --corner ff_hot`, build/hx/pd_byp):
   ipd 6.81 nA and pd_clk_stopped_high 1.17 nA, against 6.67 and 1.18 nA without it (CI run of 4d682e9).
-- **Not shown:** whether bypass changes the rate of the solver's latch flips (next section); the psrr post
-  script still refuses a record that holds one.
+- **Bypass taken out again (CI run of commit 657f592, clean clone, 2026-12-24).** One of the 40 integ1_psrr
+  records (ss_cold sample 6) was refused by the post script: at instant 153 x_eq stood 1.197 V from its mean,
+  that is, v1 did not move in the phase 2 that followed. Rerun from its own run folder with the comparator and
+  clock-generator nodes saved (build/hx/sc6, the same record bit for bit): at 680.09 us, P2D high, QB at
+  1.602 V and Q at 0, DACN stayed at 0 V for the whole phase 2 (in the cycle before and the one after it rose
+  with P2D as it should): the clock generator's DAC-select gate did not switch with both its inputs high. A
+  gate that keeps its old output with its inputs changed is what reusing a device's last evaluation can do,
+  and no such event was seen in the 80 records of the two CI runs without bypass. So bypass is removed from
+  all four whole-core decks; the stops after the last measure stay. CI's run time goes back up (README,
+  design review L-4 in docs/review.md).
+- **Not shown:** whether bypass also changed the rate of the solver's latch flips (next section).
 
 ## Latch flips in the solver
 
