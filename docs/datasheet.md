@@ -129,7 +129,8 @@ The behavioural model (model/pulsdm_model.py) takes these from block simulations
 ## Curves
 
 The plots are drawn by docs/plots.py from the runs of `make plots` (a recorded make target; run on
-2026-12-24 on commit 657f592), which simulates the model bench at ff_hot, the corner of the lowest sndr in the
+2026-12-24: the model bench on commit 657f592, whose model and its bench are those of this release, and the
+wake-up bench again on commit 520e87a, the decks without device bypass), which simulates the model bench at ff_hot, the corner of the lowest sndr in the
 scratch runs of the model bench (87.88 dB), and the wake-up bench at tt, both through signoff. At ff_hot the
 model's SNDR against amplitude reads 53.9 dB at -40 dBFS, 74.0 at -20, 82.0 at -12, 87.9 at -6 and peaks at
 91.3 dB at -2 dBFS (2^20 points, make plots' log).
