@@ -116,6 +116,36 @@ transistor rows from the whole macro or the block in place. Pending rows and the
 signoff/pending.
 
 <!-- results:begin -->
+Figures of the CI run of commit 520e87a on a clean clone (2026-12-24, 113.6 minutes): signoff/pulsdm.toml ended SIGNOFF PASS, signoff/integ1.toml SIGNOFF OPEN. Written by docs/tables.py from those runs' spec/values.csv and report.json.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from | state |
+|---|---|---|---|---|---|---|---|---|
+| sndr: SNDR, 0.5 Hz to 500 Hz, -6 dBFS tone, OSR 256, model with parameters from the extracted blocks | >= 78 dB | 88.39 | 88.73 | 88.22 | 88.56 | 87.88 | model; parameters from block simulations at the corner (integ1 extracted, others schematic) | met |
+| ota1_gain: First OTA DC gain with its integrator load, extracted | >= 60 dB | 76.49 | 75.4 | 76.11 | 76.83 | 77.29 | transistors: integ1 extracted (C), other leaves schematic | met |
+| integ1_psrr: First integrator supply rejection, input-referred, 20 mV 1 kHz VDD ripple over 256 cycles, extracted, with mismatch | >= 55 dB | 70.05 to 73.38 (8 samples) | 70.85 to 75.64 (8 samples) | 70.61 to 73.89 (8 samples) | 69.77 to 74.49 (8 samples) | 66.92 to 71.72 (8 samples) | transistors: integ1 extracted (C), other leaves schematic | met |
+| idd_active: Active supply current from VDD, 1.8 V, 256 kHz, typical, transistors | <= 80 uA | 25.45 |  |  |  |  | transistors: integ1 extracted (C), other leaves schematic | met |
+| ipd: Power-down current from VDD at 70 C, analog blocks, transistors, entered by EN, clock running or stopped | <= 200 nA | 5.514 | 4.797 | 4.797 | 6.673 | 6.673 | transistors: integ1 extracted (C), other leaves schematic | met |
+| wakeup: Wake-up from enable to ready, counted reset included, transistors with the sequencer | <= 60 us | 36.65 | 36.65 | 36.65 | 36.65 | 36.65 | transistors: integ1 extracted (C), other leaves schematic | met |
+| wakeup_bias: Bias current at ready against its final value, transistors | <= 2 % | 0.00118 | 0.001158 | 0.0008844 | 0.001501 | 0.001397 | transistors: integ1 extracted (C), other leaves schematic | met |
+| agreement: Ones density over 256 cycles from reset, DC inputs of +-0.25 full scale: model against transistors | <= 0.02 | 0 | 0 | 0 | 0.003906 | 0.003906 | model against transistors: integ1 extracted (C), other leaves schematic | met |
+| function_tt: Bitstream mean against DC input from reset, whole modulator on transistors, in full-scale units | <= 0.01 | 0.002344 (xdc=-0.6), 0.003125 (xdc=-0.3), 0 (xdc=0), 0.0007813 (xdc=0.3), 0.002344 (xdc=0.6) |  |  |  |  | transistors: integ1 extracted (C), other leaves schematic | met |
+| function: Bitstream mean against DC input from reset, whole modulator on transistors, every corner, in full-scale units | <= 0.02 | 0.007812 (xdc=-0.5), 0 (xdc=0.5) | 0.003906 (xdc=-0.5), 0 (xdc=0.5) | 0.003906 (xdc=-0.5), 0.003906 (xdc=0.5) | 0 (xdc=-0.5), 0.003906 (xdc=0.5) | 0 (xdc=-0.5), 0.003906 (xdc=0.5) | transistors: integ1 extracted (C), other leaves schematic | met |
+| ota1_pm: First OTA differential loop phase margin, worse of its sampling and integrating configurations | >= 60 deg | 76.35 | 76.35 | 76.35 | 76.35 | 76.35 | transistors: integ1 extracted (C), other leaves schematic | met |
+| ota1_cm_pm: First OTA common-mode feedback loop phase margin, worst of its sampling, integrating and reset configurations | >= 45 deg | 72.62 | 71 | 71.43 | 72.82 | 76.35 | transistors: integ1 extracted (C), other leaves schematic | met |
+| ota2_pm: Second OTA differential loop phase margin, worse of its sampling and integrating configurations | >= 60 deg | 76.35 | 76.35 | 76.35 | 76.35 | 76.35 | transistors: integ1 extracted (C), other leaves schematic | met |
+| ota2_cm_pm: Second OTA common-mode feedback loop phase margin, worst of its sampling, integrating and reset configurations | >= 45 deg | 73.35 | 72.11 | 76.35 | 71.33 | 71.73 | transistors: integ1 extracted (C), other leaves schematic | met |
+| bias_start: Bias start-up from a VDD ramp: time to within 2% of final current | <= 50 us | 8.698 | 9.123 | 8.656 | 8.991 | 8.755 | transistors: integ1 extracted (C), other leaves schematic | met |
+| logic_bench: Self-checking bench of the wake-up sequencer against its reference model: failures | <= 0 | 0 |  |  |  |  | RTL, Icarus | met |
+| logic_reset: Reset test in Icarus: outputs unknown after reset | <= 0 | 0 |  |  |  |  | RTL, Icarus | met |
+| flow_setup: Sequencer after the stock OpenROAD flow: worst setup slack over slow and fast corners, 5% derate | >= 0 ns | 19.49 |  |  |  |  | routed layout of the sequencer (ORFS, sky130hd), OpenSTA | met |
+| flow_hold: Sequencer after the stock OpenROAD flow: worst hold slack over slow and fast corners, 5% derate | >= 0 ns | 0.1507 |  |  |  |  | routed layout of the sequencer (ORFS, sky130hd), OpenSTA | met |
+| flow_violations: Sequencer after the stock OpenROAD flow: routing violations | <= 0 | 0 |  |  |  |  | routed layout of the sequencer (ORFS, sky130hd), OpenSTA | met |
+| sndr_stretch: Stretch: SNDR at -6 dBFS, model with extracted parameters | >= 84 dB (stretch) | 88.39 | 88.73 | 88.22 | 88.56 | 87.88 | model; parameters from block simulations at the corner (integ1 extracted, others schematic) | not run |
+| ipd_stretch: Stretch: power-down current from VDD at 70 C | <= 50 nA (stretch) | 5.514 | 4.797 | 4.797 | 6.673 | 6.673 | transistors: integ1 extracted (C), other leaves schematic | not run |
+| switch_ron: Project budget (design review DR-5): input and DAC transmission-gate on-resistance over 0.3 to 1.5 V, every corner | <= 20 kohm | 4.537 | 12.38 | 8.404 | 2.822 | 3.016 | transistors: integ1 extracted (C), other leaves schematic | met |
+| ota1_gain_swing: Project budget (design review DR-9): lowest incremental OTA1 gain over +-0.40 V single-ended around its actual output CM | >= 60 dB | 73.92 | 71.69 | 64.21 | 75.72 | 75.18 | transistors: integ1 extracted (C), other leaves schematic | met |
+| pd_clk_stopped_high: Project row (second review, case 1): power-down current when CLK stops high before EN falls | <= 200 nA | 0.5536 | 0.4302 | 0.4302 | 1.185 | 1.185 | transistors: integ1 extracted (C), other leaves schematic | met |
+| ota1_gain (signoff/integ1.toml): project's own row: OTA1 DC gain on the extracted integ1, loaded as in the modulator | >= 60 dB | 76.49 | 75.4 | 76.11 | 76.83 | 77.29 | integ1 extracted (C) in its bench | missed (pending: see signoff/pending) |
 <!-- results:end -->
 
 ### Model parameters
@@ -124,6 +154,25 @@ The behavioural model (model/pulsdm_model.py) takes these from block simulations
 (benches/model_bench.py); OTA noise and kT/C are estimates (ngspice has no periodic noise analysis).
 
 <!-- model:begin -->
+Parameters printed by the model bench in the CI run of commit 520e87a on a clean clone (2026-12-24, 113.6 minutes) (block simulations at each corner; integ1 extracted, the other blocks schematic). Written by docs/tables.py from the bench's logs.
+
+| parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| OTA1 DC gain in its integrator (dB) | 76.47 | 75.39 | 76.08 | 76.82 | 77.27 |
+| OTA2 DC gain in its integrator (dB) | 70.57 | 69.72 | 70.83 | 69.86 | 71.01 |
+| integrator 1 swing, differential (V) | 0.9636 | 0.8941 | 0.7247 | 1.194 | 1.016 |
+| integrator 2 swing, differential (V) | 0.918 | 0.8398 | 0.6492 | 1.155 | 0.9655 |
+| comparator offset, nominal devices (mV; 0 is below the fine ramp's 0.08 mV step) | 0 | 0 | 0 | 0 | 0 |
+| comparator hysteresis (mV; as offset) | 0 | 0 | 0 | 0 | 0 |
+| kT/C of Cs1, in band, input-referred (uV, estimate) | 8.047 | 7.105 | 8.113 | 8.02 | 9.159 |
+| OTA1 thermal noise in band (uV, estimate from .noise) | 7.732 | 6.861 | 7.908 | 7.479 | 8.664 |
+| OTA1 flicker noise in band (uV, estimate from .noise) | 11 | 11.23 | 11.24 | 10.45 | 10.74 |
+| supply coupling into integrator 1's input (V per V of ripple) | -0.0002552 | -0.0001944 | -0.0002419 | -0.0002518 | -0.0002234 |
+| supply coupling into v1 (V per V of ripple) | -0.001539 | -0.001445 | -0.001463 | -0.001802 | -0.001747 |
+| largest switch on-resistance, 0.3 to 1.5 V (kohm) | 4.537 | 12.38 | 8.404 | 2.822 | 3.016 |
+| largest switch settling error in a phase | 0 | 0 | 0 | 0 | 0 |
+| model SNDR at -6 dBFS with its noise sources off (dB) | 100.3 | 99.92 | 99.98 | 99.53 | 100.1 |
+| model SNDR at -6 dBFS (dB; row sndr) | 88.39 | 88.73 | 88.22 | 88.56 | 87.88 |
 <!-- model:end -->
 
 ## Curves

@@ -244,6 +244,15 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   all four whole-core decks; the stops after the last measure stay. CI's run time goes back up (README,
   design review L-4 in docs/review.md).
 - **Not shown:** whether bypass also changed the rate of the solver's latch flips (next section).
+- **Where it stands: CI over its budget.** CI's whole run on a clean clone of commit 520e87a (no bypass, every
+  part of the specification built) took 113.6 minutes against the 90 budgeted (120 is CI's cut). Its
+  timeline (run folders' times): the 40 integ1_psrr samples about 54 minutes (five batches of eight at 490
+  to 550 s a run), then the agreement bench's ten 256-cycle runs (1,040 to 1,150 s a command, two ngspice
+  runs each, started beside the dc_track runs, so the machine ran up to 13 processes on 8 cores) and the 15
+  dc_track runs (1,000 to 1,650 s each under that load). Not fixed in this issue: the cost has to come out of
+  the cycle (fewer sequential edge events in the clock generator and comparator), since the records, samples,
+  corners and tolerance stay; the agreement bench could also skip its supply-coupling deck (about 60 s a
+  corner), which it does not use.
 
 ## Latch flips in the solver
 
