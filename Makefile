@@ -2,7 +2,7 @@
 #   make netlist            xschem leaves -> build/xschem/<cell>.spice
 #   make sim BENCH=dc_track [CORNER=tt]   one bench at one corner through signoff
 #   make test               the README's test command: build, pytest, whole sign-off of both configurations
-#   make layout             integ1 drawn by layout/pulsdm_integ1.tcl -> build/layout/pulsdm_integ1.mag, .gds
+#   make layout             every drawn leaf by its script layout/<cell>.tcl -> build/layout/<cell>.mag, .gds
 #   make layout-png         docs/integ1_layout.png from that GDS (layout/plot_layout.py)
 #   make crossings          each block's shortest bench at the crossing corners (sweeps/crossings.toml; not in CI)
 #   make logic, make flow   the sequencer's bench and reset test, its stock OpenROAD flow, by hand
@@ -72,13 +72,16 @@ run: netlist rtl
 	  | tee build/run_dc_track.log
 	@grep -hE '^(mean_y|track_error|idd_ua) = ' build/run_dc_track/spec/dc_track/*/run.log
 
-# integ1 as drawn: one Magic Tcl script paints every device, the capacitor array and every route (about 1 s).
+# Drawn leaves: each painted by its own Magic Tcl script, layout/<cell>.tcl, with the kit-device procedures of
+# layout/devices.tcl (a second or so a block). DRAWN lists the leaves drawn so far.
+DRAWN      := $(patsubst layout/%.tcl,%,$(wildcard layout/pulsdm_*.tcl))
 .PHONY: layout layout-png
-layout:
+layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
+
+build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pulsdm_integ1.tcl </dev/null
-	@test -s build/layout/pulsdm_integ1.mag && test -s build/layout/pulsdm_integ1.gds \
-	  || { echo "magic wrote no build/layout/pulsdm_integ1.mag/.gds"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s build/layout/$*.mag && test -s $@ || { echo "magic wrote no build/layout/$*.mag/.gds"; exit 1; }
 
 # The layout picture in docs/ (KLayout's Python module, which $(PYTHON_EXE) has).
 layout-png: layout

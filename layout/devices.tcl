@@ -1,0 +1,155 @@
+# devices.tcl: painting procedures for kit devices and their contacts, shared by the layout scripts
+# (sourced by layout/pulsdm_<cell>.tcl). Kit devices only: a MOSFET island, a MIM unit, a tap ring or bar,
+# vias and a dummy poly line; no placement or routing is decided here. Units are um on a 5 nm grid.
+#
+# Channels: a script declares CH(name) = {base net net ...}; a track's centre is base + 0.25 + 0.5 * index.
+# mos drops each strip and gate onto its net's track in a channel and records the stub's x in TR(ch,net);
+# the script paints each track from its first stub to its last.
+
+# ---------------------------------------------------------------- painting helpers (um, 5 nm grid)
+proc q {v} { return [format %.3f [expr {round($v*200.0)/200.0}]] }
+proc R {layer x1 y1 x2 y2} {
+    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+proc V1 {x y} {
+    R m1 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    R m2 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    R via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+proc V2 {x y} {
+    R m2 [expr {$x-0.185}] [expr {$y-0.185}] [expr {$x+0.185}] [expr {$y+0.185}]
+    R m3 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
+    R via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
+proc V3 {x y} {
+    R m3 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
+    R m4 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
+    R via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+
+# ---------------------------------------------------------------- channels: metal2 tracks, 0.5 um pitch
+# CH(name) = {base net net ...}; a track's centre is base + 0.25 + 0.5 * index. TR(ch,net) collects the
+# x of every stub that lands on it; the tracks are painted last, from the first stub to the last.
+proc ty {ch net} {
+    global CH
+    set i [lsearch -exact [lrange $CH($ch) 1 end] $net]
+    if {$i < 0} { error "net $net has no track in channel $ch" }
+    return [expr {[lindex $CH($ch) 0] + 0.25 + 0.5*$i}]
+}
+proc use {ch net x} {
+    global TR
+    lappend TR($ch,$net) $x
+}
+proc chtop {ch} {
+    global CH
+    return [expr {[lindex $CH($ch) 0] + 0.5*([llength $CH($ch)] - 1)}]
+}
+
+# ---------------------------------------------------------------- one island of MOS fingers
+# kind n | nlvt | p | plvt; (x0, y0) lower left of the diffusion; strips: source/drain nets left to right;
+# gates: one net a finger; P: strip pitch. Strips drop metal1 to channel sdch, or with link = y run metal1
+# down to y (the strip of the complementary device below). Gates rise on metal3 to channel gch.
+proc mos {kind x0 y0 W L P strips gates sdch gch {link ""}} {
+    set nf [llength $gates]
+    if {[llength $strips] != $nf + 1} { error "island at $x0 $y0: [llength $strips] strips for $nf fingers" }
+    switch $kind {
+        n    { set dt ndiff; set dc ndc; set gt nfet;    set pco 0.19 }
+        nlvt { set dt ndiff; set dc ndc; set gt nfetlvt; set pco 0.19 }
+        p    { set dt pdiff; set dc pdc; set gt pfet;    set pco 0.235 }
+        plvt { set dt pdiff; set dc pdc; set gt pfetlvt; set pco 0.235 }
+    }
+    set yt [expr {$y0 + $W}]
+    R $dt $x0 $y0 [expr {$x0 + 0.29 + $nf*$P}] $yt
+    set i 0
+    foreach g $gates {
+        set xg [expr {$x0 + 0.145 + ($i + 0.5)*$P}]
+        set hl [expr {$L/2.0}]
+        set yc [expr {$yt + $pco}]
+        R poly [expr {$xg-$hl}] [expr {$y0-0.13}] [expr {$xg+$hl}] [expr {$yc+0.25}]
+        if {$L < 0.33} {
+            R poly [expr {$xg-0.165}] [expr {$yc-0.08}] [expr {$xg+0.165}] [expr {$yc+0.25}]
+            set cx1 [expr {$xg-0.085}]; set cx2 [expr {$xg+0.085}]
+            set lx1 [expr {$xg-0.165}]; set lx2 [expr {$xg+0.165}]
+        } else {
+            set cx1 [expr {$xg-$hl+0.08}]; set cx2 [expr {$xg+$hl-0.08}]
+            set lx1 [expr {$xg-$hl}]; set lx2 [expr {$xg+$hl}]
+        }
+        R $gt [expr {$xg-$hl}] $y0 [expr {$xg+$hl}] $yt
+        R li $lx1 $yc $lx2 [expr {$yc+0.17}]
+        R pc $cx1 $yc $cx2 [expr {$yc+0.17}]
+        R mcon $cx1 $yc $cx2 [expr {$yc+0.17}]
+        R m1 [expr {$cx1-0.06}] [expr {$yc-0.03}] [expr {$cx2+0.06}] [expr {$yc+0.2}]
+        # gate via stack: via1 0.55 above the contact, via2 0.45 higher, metal3 up to the track
+        set yv [expr {$yc + 0.085 + 0.55}]
+        R m1 [expr {$xg-0.16}] [expr {$yc-0.03}] [expr {$xg+0.16}] [expr {$yv+0.16}]
+        V1 $xg $yv
+        R m2 [expr {$xg-0.185}] [expr {$yv-0.16}] [expr {$xg+0.185}] [expr {$yv+0.45}]
+        V2 $xg [expr {$yv+0.45}]
+        set t [ty $gch $g]
+        R m3 [expr {$xg-0.165}] [expr {$yv+0.285}] [expr {$xg+0.165}] [expr {$t+0.165}]
+        V2 $xg $t
+        use $gch $g $xg
+        incr i
+    }
+    set j 0
+    foreach s $strips {
+        set xs [expr {$x0 + 0.145 + $j*$P}]
+        R li [expr {$xs-0.085}] [expr {$y0-0.02}] [expr {$xs+0.085}] [expr {$yt+0.02}]
+        R $dc [expr {$xs-0.085}] [expr {$y0+0.06}] [expr {$xs+0.085}] [expr {$yt-0.06}]
+        R mcon [expr {$xs-0.085}] [expr {$y0+0.06}] [expr {$xs+0.085}] [expr {$yt-0.06}]
+        R m1 [expr {$xs-0.115}] $y0 [expr {$xs+0.115}] $yt
+        if {$link ne ""} {
+            R m1 [expr {$xs-0.115}] $link [expr {$xs+0.115}] $y0
+        } else {
+            set t [ty $sdch $s]
+            R m1 [expr {$xs-0.115}] [expr {$t-0.16}] [expr {$xs+0.115}] $y0
+            V1 $xs $t
+            use $sdch $s $xs
+        }
+        incr j
+    }
+    return [expr {$x0 + 0.29 + $nf*$P}]
+}
+
+# dummy poly line beside an island's end finger (off the diffusion, floating): x1..x2, over y0..y0+W
+proc dpoly {x1 x2 y0 W} { R poly $x1 [expr {$y0-0.13}] $x2 [expr {$y0+$W+0.13}] }
+
+# ---------------------------------------------------------------- tap ring (guard ring), outer box given
+proc ring {kind x1 y1 x2 y2} {
+    if {$kind eq "p"} { set d psd; set c psc } else { set d nsd; set c nsc }
+    R $d $x1 $y1 $x2 [expr {$y1+0.29}]
+    R $d $x1 [expr {$y2-0.29}] $x2 $y2
+    R $d $x1 $y1 [expr {$x1+0.29}] $y2
+    R $d [expr {$x2-0.29}] $y1 $x2 $y2
+    R li [expr {$x1+0.06}] [expr {$y1+0.06}] [expr {$x2-0.06}] [expr {$y1+0.23}]
+    R li [expr {$x1+0.06}] [expr {$y2-0.23}] [expr {$x2-0.06}] [expr {$y2-0.06}]
+    R li [expr {$x1+0.06}] [expr {$y1+0.06}] [expr {$x1+0.23}] [expr {$y2-0.06}]
+    R li [expr {$x2-0.23}] [expr {$y1+0.06}] [expr {$x2-0.06}] [expr {$y2-0.06}]
+    R $c [expr {$x1+0.5}] [expr {$y1+0.06}] [expr {$x2-0.5}] [expr {$y1+0.23}]
+    R $c [expr {$x1+0.5}] [expr {$y2-0.23}] [expr {$x2-0.5}] [expr {$y2-0.06}]
+    R $c [expr {$x1+0.06}] [expr {$y1+0.5}] [expr {$x1+0.23}] [expr {$y2-0.5}]
+    R $c [expr {$x2-0.23}] [expr {$y1+0.5}] [expr {$x2-0.06}] [expr {$y2-0.5}]
+    # metal1 on the left and right sides only: the top and bottom sides are crossed by metal1 links
+    R mcon [expr {$x1+0.06}] [expr {$y1+0.5}] [expr {$x1+0.23}] [expr {$y2-0.5}]
+    R mcon [expr {$x2-0.23}] [expr {$y1+0.5}] [expr {$x2-0.06}] [expr {$y2-0.5}]
+    R m1 [expr {$x1+0.03}] [expr {$y1+0.44}] [expr {$x1+0.26}] [expr {$y2-0.44}]
+    R m1 [expr {$x2-0.26}] [expr {$y1+0.44}] [expr {$x2-0.03}] [expr {$y2-0.44}]
+}
+
+# a tap bar across a channel, joined to the ring's sides (no metal1: stubs cross it on metal1)
+proc tapbar {kind x1 x2 yc} {
+    if {$kind eq "p"} { set d psd; set c psc } else { set d nsd; set c nsc }
+    R $d $x1 [expr {$yc-0.145}] $x2 [expr {$yc+0.145}]
+    R li $x1 [expr {$yc-0.085}] $x2 [expr {$yc+0.085}]
+    R $c [expr {$x1+0.5}] [expr {$yc-0.085}] [expr {$x2-0.5}] [expr {$yc+0.085}]
+}
+
+# ---------------------------------------------------------------- one MIM unit: capm lower left (x, y)
+# metal3 bottom plate 0.2 beyond the capm; the top plate's contact 0.2 inside it, metal4 over the contact.
+proc mim {x y s} {
+    R m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+$s+0.2}] [expr {$y+$s+0.2}]
+    R mimcap $x $y [expr {$x+$s}] [expr {$y+$s}]
+    R m4 [expr {$x+0.195}] [expr {$y+0.195}] [expr {$x+$s-0.195}] [expr {$y+$s-0.195}]
+    R mimcc [expr {$x+0.2}] [expr {$y+0.2}] [expr {$x+$s-0.2}] [expr {$y+$s-0.2}]
+}
