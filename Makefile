@@ -64,13 +64,21 @@ clean:
 	rm -rf build
 
 # The main job: the whole modulator (transistors, sequencer through d_cosim) at tt on a DC input XDC
-# (full-scale units), 512 cycles from READY; prints the bitstream's mean and the tracking error.
+# (full-scale units), 512 cycles from READY; prints the bitstream's mean and the tracking error with its run
+# folder. It builds what the run needs first: the leaf netlists, the sequencer, every drawn leaf's GDS
+# (signoff extracts them); tests/test_make_run.py checks that list against signoff/pulsdm.toml.
 XDC ?= 0.3
+RUN_OUT := build/run_dc_track
 .PHONY: run
-run: netlist rtl
-	signoff sim signoff/pulsdm.toml dc_track --corner tt --at xdc=$(XDC) --out build/run_dc_track \
+run: netlist rtl layout
+	@echo "make run: the whole modulator at tt, xdc = $(XDC): 529 clock cycles of the transistor core (drawn leaves"
+	@echo "  extracted) with the sequencer through d_cosim; about 10 to 35 minutes on one core, by the machine."
+	signoff sim signoff/pulsdm.toml dc_track --corner tt --at xdc=$(XDC) --out $(RUN_OUT) \
 	  | tee build/run_dc_track.log
-	@grep -hE '^(mean_y|track_error|idd_ua) = ' build/run_dc_track/spec/dc_track/*/run.log
+	@log=$$(ls $(RUN_OUT)/spec/dc_track/*/run.log 2>/dev/null | head -1); \
+	  test -n "$$log" || { echo "make run: no run.log under $(RUN_OUT)"; exit 1; }; \
+	  grep -hE '^(mean_y|track_error|idd_ua) = ' "$$log" || { echo "make run: no figures in $$log"; exit 1; }; \
+	  echo "run folder: $$(dirname $$log)"
 
 # Drawn leaves: each painted by its own Magic Tcl script, layout/<cell>.tcl, with the kit-device procedures of
 # layout/devices.tcl (a second or so a block). DRAWN lists the leaves drawn so far.
