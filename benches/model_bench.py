@@ -68,6 +68,7 @@ NOISE_SEED = 20261224          # the model's noise draw (fixed: the SNDR figure 
 TONE_DBFS = -6.0
 TONE_BIN = 205                 # 205 fs / 2^20 = 50.05 Hz: an odd number of cycles in the record
 RECORD = 2 ** 20
+COMP_OFFSET_3SIGMA_MV = 45.0   # the comparator's offset budget, sigma <= 15 mV (architecture, Budgets), at 3 sigma
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 FAILED = re.compile(r"^\s*Error|simulation\(s\) aborted|Transient solution failed|doAnalyses:|[Tt]imestep too small"
                     r"|no such vector", re.M)
@@ -756,17 +757,29 @@ def main():
     t1 = time.time()
     f0 = TONE_BIN * FS / RECORD
     x = tone(RECORD, TONE_DBFS, f0)
+    # The comparator's offset: this run simulates the nominal draw only (a deck is one sample and benches share
+    # no results), so the model is also run with the budget's 3 sigma offset of either sign, and sndr_db is
+    # the worst of the three (design review B-3); the comp_offset row shows the samples within that budget.
+    offsets = [("nominal", params["comp_offset_mv"]), ("p3sigma", COMP_OFFSET_3SIGMA_MV),
+               ("m3sigma", -COMP_OFFSET_3SIGMA_MV)]
     try:
-        s = sndr_db(simulate(params, x, seed=NOISE_SEED, noise=True), fs=FS, band=(0.5, 500.0), f0=f0)
+        runs = {}
+        for name, off in offsets:
+            q = dict(params, comp_offset_mv=off)
+            runs[name] = sndr_db(simulate(q, x, seed=NOISE_SEED, noise=True), fs=FS, band=(0.5, 500.0), f0=f0)
         s0 = sndr_db(simulate(params, x, seed=NOISE_SEED, noise=False), fs=FS, band=(0.5, 500.0), f0=f0)
     except ValueError as e:
         print(f"model: the SNDR code refused the model's bitstream: {e}", flush=True)
         sys.exit(1)
-    if not (math.isfinite(s) and math.isfinite(s0)):
+    s = min(runs.values())
+    if not (all(math.isfinite(v) for v in runs.values()) and math.isfinite(s0)):
         print("model: sndr_db is not finite", flush=True)
         sys.exit(1)
     print(f"tone_hz = {f0:.6g}")
     print(f"sndr_noiseless_db = {s0:.4f}")
+    print(f"comp_offset_3sigma_mv = {COMP_OFFSET_3SIGMA_MV:.6g}")
+    for name, _ in offsets:
+        print(f"sndr_offset_{name}_db = {runs[name]:.4f}")
     print(f"model_s = {time.time() - t1:.3g}")
     print(f"bench_s = {time.time() - t0:.3g}")
     print(f"sndr_db = {s:.4f}", flush=True)
