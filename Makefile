@@ -1,7 +1,7 @@
 # pulsdm: netlists, one-bench simulation, tests and sign-off.
 #   make netlist            xschem leaves -> build/xschem/<cell>.spice
 #   make sim BENCH=dc_track [CORNER=tt]   one bench at one corner through signoff
-#   make test               the README's test command: build, pytest, whole sign-off of both configurations
+#   make test               the README's test command: build, pytest, whole sign-off of every configuration
 #   make layout             every drawn leaf by its script layout/<cell>.tcl -> build/layout/<cell>.mag, .gds
 #   make layout-png         docs/integ1_layout.png from that GDS (layout/plot_layout.py)
 #   make crossings          each block's shortest bench at the crossing corners (sweeps/crossings.toml; not in CI)
@@ -45,14 +45,16 @@ sim: netlist rtl layout
 pytest: netlist rtl layout
 	$(PYTHON) -m pytest -q -rxX tests
 
-# Both configurations in signoff/: integ1 drawn (drc, lvs, pex, its own row), then the whole modulator.
-# Each verdict is kept; the target fails if either run fails.
-# integ1.toml (a few minutes) runs beside pulsdm.toml, its output kept in build/signoff_integ1.log and printed
-# after; the cores are shared.
+# Every configuration in signoff/: the drawn leaves, each in its own (integ1, integ2, bias, comp: drc, lvs,
+# pex, its own row), then the whole modulator (pulsdm.toml). The leaves' runs (a few minutes each, two cores)
+# go one after the other beside pulsdm.toml, their output kept in build/signoff_leaves.log and printed after.
+# Each verdict is kept; the target fails if any run fails.
+LEAF_CONFIGS := integ1 integ2 bias comp
 signoff: netlist rtl layout
-	signoff run signoff/integ1.toml > build/signoff_integ1.log 2>&1 & p=$$!; \
-	  signoff run signoff/pulsdm.toml; b=$$?; wait $$p; a=$$?; cat build/signoff_integ1.log; \
-	  echo "signoff: integ1.toml exit $$a, pulsdm.toml exit $$b"; test $$a -eq 0 -a $$b -eq 0
+	( rc=0; for c in $(LEAF_CONFIGS); do echo "== signoff run signoff/$$c.toml"; \
+	    signoff run signoff/$$c.toml -j 2 || rc=1; done; exit $$rc ) > build/signoff_leaves.log 2>&1 & p=$$!; \
+	  signoff run signoff/pulsdm.toml; b=$$?; wait $$p; a=$$?; cat build/signoff_leaves.log; \
+	  echo "signoff: leaf configurations ($(LEAF_CONFIGS)) exit $$a, pulsdm.toml exit $$b"; test $$a -eq 0 -a $$b -eq 0
 
 test: netlist rtl layout pytest signoff
 

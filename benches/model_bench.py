@@ -1,44 +1,40 @@
 """model: the behavioural model's parameters from block simulations at this corner, then the SNDR at -6 dBFS.
 
-Command bench, one run a corner (rows sndr and sndr_stretch). Every deck includes $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST (integ1 extracted) and runs in its own folder under $SIGNOFF_DIR, one ngspice thread. No
-whole-core transient (design review L-4): four short decks, 80 to 90 s of one core in all.
+Command bench, one run a corner (rows sndr and sndr_stretch). No whole-core transient (design review L-4): four
+short plain ngspice decks under benches/model/, 80 to 90 s of one core in all. Each runs as it stands in its
+own folder under $SIGNOFF_DIR (ngspice -b benches/model/NAME.sp, one thread, start-up file benches/model/
+spiceinit), where this script first writes the small includes that the deck names:
+  header.inc            .include of $SIGNOFF_HEADER (models, corner, temperature, .param vdd)
+  netlist.inc           .include of $SIGNOFF_NETLIST (integ1 extracted)
+  ota_probes.inc        (ota) one cap_mim_m3_1 unit of each size that the integrators use in $SIGNOFF_NETLIST,
+                        each with a 1 V AC source, and their count nprb
+  switch_ron_circuit.inc  (ron) benches/switch_ron.sp up to its command block: that deck's circuit, unchanged
+What each deck simulates, and what it prints, is written in the deck. From the results:
 
-  ota   pulsdm_integ1 loaded by pulsdm_integ2, both fed by pulsdm_bias, held in phase 2 (integrating) by DC
-        levels on the phase ports. A held SC circuit has no DC operating point of its own (the summing nodes
-        and each SC-CMFB node CMC float), so a bench servo sets the one that the running circuit reaches:
-        through 1e14 H inductors (a short at DC, above 1e12 ohm from 0.1 Hz up, noiseless) each summing node
-        is held at VCMI + (vod - vt)/2 and each CMC at V(IB) + out_cm - VOCM (the SC-CMFB's steady-state law).
-        The AC analyses see the integrating configuration as it is.
-        - gain: A = |vod / vsd| at 1 Hz (vsd the differential summing-node voltage), at vt = 0 and then at
-          vt = +-0.5 .. +-1.5 V differential; the swing is where A has fallen 6 dB (the servo holds vod = vt
-          within 1/A there). At tt this gives 76.47 dB for OTA1 against ota1_gain's transient 76.49 dB.
-        - .noise of the differential summing node of each integrator (the OTA's input noise: the loop holds
-          every other source off it in band), default solver (klu breaks .noise); fitted S_th + K/f^alpha over
-          0.3 Hz .. 300 kHz; NBW = pi/2 x the -3 dB corner of the thermal plateau. An ESTIMATE: ngspice has no
-          periodic noise analysis.
-        - summing-node capacitance Cp: phase 1 held, an AC current into the summing nodes at 1 MHz:
-          Cp = Re[ 1/(j w vsd) - Ci (1 - vod/vsd) ] per side.
-        - one cap_mim_m3_1 of each size used in the integrators, its capacitance at 1 MHz at this corner; the
-          capacitors Cs1, Ci1, Cs2, Ci2, Cd2 are those units as $SIGNOFF_NETLIST connects them.
-  comp  pulsdm_comp, strobed at 10 MHz (as comp_check's ramps), inputs ramped up and back: fine +-1.2 mV
-        (0.08 mV a strobe) and coarse +-45 mV (3 mV a strobe) side by side; offset = mean of the two
-        thresholds, hysteresis = their difference (fine ramp unless its thresholds lie outside it).
-  psr   integ1 loaded by integ2 and fed by the bias, VDD = vdd + 50 mV sin(2 pi 4 kHz t), phases and DAC
-        selects from bench sources whose high level rides on VDD (as the clock generator's drivers do), zero
-        input, y alternating +1/-1 from the bench (no comparator: v1 stays bounded without a loop), 72 cycles
-        from an operating point with every switch path closed. v1 is taken 100 ns before each P1 falls and
+  ota   gain: A = |vod / vsd| at 1 Hz at vt = 0 and along vt = +-0.5 .. +-1.5 V differential; the swing is where
+        A has fallen 6 dB (the servo holds vod = vt within 1/A there). At tt this gives 76.47 dB for OTA1
+        against ota1_gain's transient 76.49 dB.
+        noise: the spectrum of each integrator's differential summing node (the OTA's input noise: the loop
+        holds every other source off it in band) fitted as S_th + K/f^alpha over 0.3 Hz .. 300 kHz;
+        NBW = pi/2 x the -3 dB corner of the thermal plateau. An ESTIMATE: ngspice has no periodic noise
+        analysis.
+        Cp: phase 1 held, an AC current into the summing nodes at 1 MHz: Cp = Re[ 1/(j w vsd) - Ci (1 - vod/vsd) ]
+        per side. The MIM probes give each unit's capacitance at 1 MHz at this corner; the capacitors Cs1, Ci1,
+        Cs2, Ci2, Cd2 are those units as $SIGNOFF_NETLIST connects them.
+  comp  offset = mean of the up and down thresholds of an input ramp, hysteresis = their difference (the fine
+        +-1.2 mV ramp unless its thresholds lie outside it, then the coarse +-45 mV one).
+  psr   v1 is taken 100 ns before each P1 falls and
             x_eq[n] = (v1[n+1] - v1[n]) / a1 + y[n] Vref = c0 + c1 n + k_in r(mid n) + k_out (r[n+1] - r[n]) / a1
-        is fitted by least squares: k_in (xeq_per_v) is input-referred; k_out (v1_per_v) is a coupling into
-        v1 itself, which x_eq sees differentiated. Why two terms and 4 kHz (scratch runs at tt): a single
-        "x_eq per volt" read 3.1e-3 at 16 kHz and 0.68e-3 at 4 kHz, so the coupling is not flat in frequency
-        and the 1 kHz of the specification's record cannot be read off a faster ripple as one number; at
-        16 kHz the small in-phase term hid under the phase uncertainty of the large differentiated one. 4 kHz
-        (one period in 64 cycles) separates them; 20 and 50 mV gave the same k_out. Check: the fit predicts
-        x_eq at 1 kHz of 3.2e-4 per volt (xeq_1k_per_v, 70.0 dB); this deck run for 262 cycles at 1 kHz read
-        2.4e-4 (72.3 dB) and the whole-core integ1_psrr deck, nominal, 2.8e-4 to 3.1e-4 (70.1 to 71.0 dB).
-  ron   the input and DAC transmission gates in place, as benches/switch_ron.sp: DC sweeps 0.3 to 1.5 V with
-        10 mV across each gate; tables of Ron against the gate's voltage (DR-5).
+        is fitted by least squares (r the VDD ripple): k_in (xeq_per_v) is input-referred; k_out (v1_per_v) is
+        a coupling into v1 itself, which x_eq sees differentiated. Why two terms and a 4 kHz ripple (scratch
+        runs at tt): a single "x_eq per volt" read 3.1e-3 at 16 kHz and 0.68e-3 at 4 kHz, so the coupling is
+        not flat in frequency and the 1 kHz of the specification's record cannot be read off a faster ripple
+        as one number; at 16 kHz the small in-phase term hid under the phase uncertainty of the large
+        differentiated one. 4 kHz (one period in 64 cycles) separates them; 20 and 50 mV gave the same k_out.
+        Check: the fit predicts x_eq at 1 kHz of 3.2e-4 per volt (xeq_1k_per_v, 70.0 dB); this deck run for
+        262 cycles at 1 kHz read 2.4e-4 (72.3 dB) and the whole-core integ1_psrr deck, nominal, 2.8e-4 to
+        3.1e-4 (70.1 to 71.0 dB). The record's layout (PSR_* below) is that of psr.sp's sources.
+  ron   tables of Ron against the gate's voltage (DR-5), input and DAC gates of both integrators.
 
 Then the model (model/pulsdm_model.py) runs 2^20 cycles of a -6 dBFS tone at 50.05 Hz with this corner's
 parameters and the SNDR code of model/sndr.py gives sndr_db over 0.5 .. 500 Hz.
@@ -69,23 +65,23 @@ TONE_DBFS = -6.0
 TONE_BIN = 205                 # 205 fs / 2^20 = 50.05 Hz: an odd number of cycles in the record
 RECORD = 2 ** 20
 COMP_OFFSET_3SIGMA_MV = 45.0   # the comparator's offset budget, sigma <= 15 mV (architecture, Budgets), at 3 sigma
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 FAILED = re.compile(r"^\s*Error|simulation\(s\) aborted|Transient solution failed|doAnalyses:|[Tt]imestep too small"
                     r"|no such vector", re.M)
+DECKS = ROOT / "benches" / "model"            # the plain decks, their shared include and start-up file
+SWITCH_RON = ROOT / "benches" / "switch_ron.sp"
+SWITCH_RON_END = ".control"                  # switch_ron.sp's circuit ends where its command block begins
+
+# The record of psr.sp (its sources): 72 cycles, reset in cycles 0 and 1, y alternating from cycle 2, v1 read
+# 100 ns before each P1 falls (P1 20 .. 1908 ns in a cycle).
+PSR_CYCLES = 72
+PSR_RESET = 2
+PSR_SKIP = 4              # cycles of the record dropped while the CMFB and the bias settle after reset
+PSR_SAMPLE = 1908e-9 - 100e-9
 
 
-# Integrator 1 loaded by integrator 2 (its next stage) and integrator 2 by the comparator's input gates, with
-# the references through their 200 ohm: the block as both the ota and psr decks simulate it.
-INTEG_PAIR = """RRP vrefp_s vrefp 200
-RRN vrefn_s vrefn 200
-X1 vdd 0 inp inn vrefp vrefn vcmi vocm ib1 pd pdb rst rstb p1 p1b p1d p1db p2 p2b p2d p2db
-+ dacp dacpb dacn dacnb v1p v1n pulsdm_integ1
-X2 vdd 0 v1p v1n vrefp vrefn vcmi vocm ib2 pd pdb rst rstb p1 p1b p1d p1db p2 p2b p2d p2db
-+ dacp dacpb dacn dacnb v2p v2n pulsdm_integ2
-* integ2's load: the comparator's input gates, about 5 fF a side
-CLP v2p 0 5f
-CLN v2n 0 5f
-"""
+def psr_y(k):
+    """The bench's decision in cycle k (from the first cycle after reset): +1, -1, +1, ..."""
+    return 1 if (k - PSR_RESET) % 2 == 0 else -1
 
 
 class BenchError(RuntimeError):
@@ -95,18 +91,20 @@ class BenchError(RuntimeError):
 # ---------------------------------------------------------------------------------------------------------
 # Running ngspice
 
-def run_deck(folder, name, text, env, files=()):
-    """Write deck `name` into folder/name/, run ngspice there (one thread), return (log text, folder)."""
+def run_deck(folder, name, env, includes, files=()):
+    """Run benches/model/<name>.sp in folder/name/ (one ngspice thread) after writing the includes it names
+    there ({file name: text}); return (log text, folder, seconds)."""
     d = pathlib.Path(folder) / name
     d.mkdir(parents=True, exist_ok=True)
     for f in files:
         (d / f).unlink(missing_ok=True)          # no result of an earlier run may pass for this one's
-    (d / ".spiceinit").write_text(SPICEINIT)
-    (d / "run.sp").write_text(text)
+    (d / ".spiceinit").write_text((DECKS / "spiceinit").read_text())
+    for f, text in includes.items():
+        (d / f).write_text(text)
     t0 = time.time()
     with open(d / "run.log", "w") as log:
-        rc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT,
-                            env=env).returncode
+        rc = subprocess.run(["ngspice", "-b", str(DECKS / f"{name}.sp")], cwd=d, stdout=log,
+                            stderr=subprocess.STDOUT, env=env).returncode
     seconds = time.time() - t0
     out = (d / "run.log").read_text(errors="replace")
     m = FAILED.search(out)
@@ -198,347 +196,29 @@ def capacitor_units(caps):
 
 
 # ---------------------------------------------------------------------------------------------------------
-# Decks
+# The includes that the decks name, written beside each run
 
-def common_core(header, netlist):
-    return f""".include {header}
-.include {netlist}
-"""
-
-
-def ota_deck(header, netlist, vdd, units):
-    probes = "\n".join(f"XPRB{k} prb{k} 0 sky130_fd_pr__cap_mim_m3_1 W={w} L={l} MF=1 m=1\nVPRB{k} prb{k} 0 DC 0 AC 1"
-                       for k, (w, l) in enumerate(units))
-    probe_echo = " ".join(f"$&ip{k}" for k in range(len(units)))
-    probe_lets = "\n".join(f"let ip{k} = imag(i(vprb{k}))" for k in range(len(units)))
-    levels = " ".join(f"{sgn * (0.5 + 0.1 * k):.1f}" for sgn in (1, -1) for k in range(11))
-    phase2 = "\n".join(f"alter {s} dc = {v}" for s, v in (
-        ("VP1", 0), ("VP1B", vdd), ("VP1D", 0), ("VP1DB", vdd), ("VRST", 0), ("VRSTB", vdd), ("VDP", vdd),
-        ("VDPB", 0)))
-    phase1 = "\n".join(f"alter {s} dc = {v}" for s, v in (
-        ("VP1", vdd), ("VP1B", 0), ("VP1D", vdd), ("VP1DB", 0), ("VP2", 0), ("VP2B", vdd), ("VP2D", 0),
-        ("VP2DB", vdd), ("VDP", 0), ("VDPB", vdd)))
-    return f"""* model bench, ota: OTA1 and OTA2 in their integrators held in phase 2; gain, swing, .noise, Cp
-{common_core(header, netlist)}
-VDD vdd 0 {{vdd}}
-VPD pd 0 0
-VPDB pdb 0 {{vdd}}
-XB vdd 0 pd ib1 ib2 vocm vcmi pulsdm_bias
-* phase ports: DC levels. First every switch path closed (P1, P1D, P2, P2D, RST; DAC off), so that each
-* summing node, output and CMFB node is tied to VCMI, VOCM or IB by the circuit's own switches: the bias's
-* operating point is taken there. Then phase 2 held (integrating), y = +1 (DACP).
-VP1 p1 0 {vdd}
-VP1B p1b 0 0
-VP1D p1d 0 {vdd}
-VP1DB p1db 0 0
-VP2 p2 0 {vdd}
-VP2B p2b 0 0
-VP2D p2d 0 {vdd}
-VP2DB p2db 0 0
-VDP dacp 0 0
-VDPB dacpb 0 {vdd}
-VDN dacn 0 0
-VDNB dacnb 0 {vdd}
-VRST rst 0 {vdd}
-VRSTB rstb 0 0
-* input 1 kohm a side; references 200 ohm, with a differential AC source (the .noise input)
-VINP inp_s 0 0.9
-VINN inn_s 0 0.9
-RINP inp_s inp 1k
-RINN inn_s inn 1k
-VAC acin 0 DC 0 AC 1
-ERP vrp_e 0 acin 0 0.5
-ERN vrn_e 0 acin 0 -0.5
-VRP vrefp_s vrp_e 1.5
-VRN vrefn_s vrn_e 0.3
-{INTEG_PAIR}* DC servo (see the script's docstring). References: tracking the bias in the first operating point
-* (VSEL = 1, every switch closed, which agrees with the servo), then held at fixed values (VSEL = 0), so that
-* no sweep point can pull the bias elsewhere; in phase 2 they are set once more to the bias's outputs there
-* (with every switch closed the outputs' current imbalance flows into VOCM and moves it by about 26 mV).
-VSEL sel 0 1
-VRCM rcm 0 0
-VRIB1 rib1 0 0
-VRIB2 rib2 0 0
-VROCM rocm 0 0
-BCM cm 0 V = v(sel)*v(vcmi) + (1 - v(sel))*v(rcm)
-BIB1 ibr1 0 V = v(sel)*v(ib1) + (1 - v(sel))*v(rib1)
-BIB2 ibr2 0 V = v(sel)*v(ib2) + (1 - v(sel))*v(rib2)
-BOCM ocm 0 V = v(sel)*v(vocm) + (1 - v(sel))*v(rocm)
-VT1 vt1 0 0
-VT2 vt2 0 0
-BS1P s1p 0 V = v(cm) + 0.5*(v(v1p) - v(v1n) - v(vt1))
-BS1N s1n 0 V = v(cm) - 0.5*(v(v1p) - v(v1n) - v(vt1))
-BC1 c1 0 V = v(ibr1) + 0.5*(v(v1p) + v(v1n)) - v(ocm)
-L1P s1p x1.sp 1e14
-L1N s1n x1.sn 1e14
-L1C c1 x1.cmc 1e14
-BS2P s2p 0 V = v(cm) + 0.5*(v(v2p) - v(v2n) - v(vt2))
-BS2N s2n 0 V = v(cm) - 0.5*(v(v2p) - v(v2n) - v(vt2))
-BC2 c2 0 V = v(ibr2) + 0.5*(v(v2p) + v(v2n)) - v(ocm)
-L2P s2p x2.sp 1e14
-L2N s2n x2.sn 1e14
-L2C c2 x2.cmc 1e14
-* AC current into the summing nodes (Cp, phase 1), off until then
-IJ1P 0 x1.sp DC 0 AC 0
-IJ1N 0 x1.sn DC 0 AC 0
-IJ2P 0 x2.sp DC 0 AC 0
-IJ2N 0 x2.sn DC 0 AC 0
-* one MIM unit of each size, for its capacitance at this corner
-{probes}
-
-.control
-op
-let vcmi0 = v(vcmi)
-let vocm0 = v(vocm)
-let ib10 = v(ib1)
-let ib20 = v(ib2)
-let cm10 = 0.5*(v(v1p) + v(v1n))
-let cm20 = 0.5*(v(v2p) + v(v2n))
-echo "op0 $&vcmi0 $&vocm0 $&ib10 $&ib20 $&cm10 $&cm20"
-alter VRCM dc = $&vcmi0
-alter VRIB1 dc = $&ib10
-alter VRIB2 dc = $&ib20
-alter VROCM dc = $&vocm0
-alter VSEL dc = 0
-{phase2}
-op
-let vcmi1 = v(vcmi)
-let vocm1 = v(vocm)
-let ib11 = v(ib1)
-let ib21 = v(ib2)
-alter VRCM dc = $&vcmi1
-alter VRIB1 dc = $&ib11
-alter VRIB2 dc = $&ib21
-alter VROCM dc = $&vocm1
-echo "op $&vcmi1 $&vocm1 $&ib11 $&ib21"
-op
-let od1 = v(v1p) - v(v1n)
-let od2 = v(v2p) - v(v2n)
-let cm1 = 0.5*(v(v1p) + v(v1n))
-let cm2 = 0.5*(v(v2p) + v(v2n))
-let sc1 = 0.5*(v(x1.sp) + v(x1.sn))
-let sc2 = 0.5*(v(x2.sp) + v(x2.sn))
-echo "op2 $&od1 $&od2 $&cm1 $&cm2 $&sc1 $&sc2"
-ac lin 1 1 1
-let a1 = mag((v(v1p)-v(v1n))/(v(x1.sp)-v(x1.sn)))
-let a2 = mag((v(v2p)-v(v2n))/(v(x2.sp)-v(x2.sn)))
-let d10 = db(a1)
-let d20 = db(a2)
-echo "gain0 $&d10 $&d20"
-foreach vt {levels}
-  alter VT1 dc = $vt
-  alter VT2 dc = $vt
-  ac lin 1 1 1
-  let a1 = mag((v(v1p)-v(v1n))/(v(x1.sp)-v(x1.sn)))
-  let a2 = mag((v(v2p)-v(v2n))/(v(x2.sp)-v(x2.sn)))
-  let d1 = db(a1)
-  let d2 = db(a2)
-  echo "gainpt $vt $&d1 $&d2"
-end
-alter VT1 dc = 0
-alter VT2 dc = 0
-destroy all
-noise v(x1.sp, x1.sn) vac dec 10 0.1 1e9
-setplot noise1
-wrdata noise1.txt onoise_spectrum
-destroy all
-noise v(x2.sp, x2.sn) vac dec 10 0.1 1e9
-setplot noise1
-wrdata noise2.txt onoise_spectrum
-echo "noiseplot $curplotname"
-destroy all
-* phase 1 held: the summing nodes float but for the servo; AC current in, 1 MHz
-{phase1}
-alter IJ1P ac = 0.5
-alter IJ1N ac = -0.5
-ac lin 1 1e6 1e6
-let vs = v(x1.sp) - v(x1.sn)
-let vo = v(v1p) - v(v1n)
-let vsr = real(vs)
-let vsi = imag(vs)
-let vor = real(vo)
-let voi = imag(vo)
-{probe_lets}
-echo "inj1 $&vsr $&vsi $&vor $&voi"
-echo "probes {probe_echo}"
-alter IJ1P ac = 0
-alter IJ1N ac = 0
-alter IJ2P ac = 0.5
-alter IJ2N ac = -0.5
-destroy all
-ac lin 1 1e6 1e6
-let vs = v(x2.sp) - v(x2.sn)
-let vo = v(v2p) - v(v2n)
-let vsr = real(vs)
-let vsi = imag(vs)
-let vor = real(vo)
-let voi = imag(vo)
-echo "inj2 $&vsr $&vsi $&vor $&voi"
-.endc
-.end
-"""
+def signoff_includes(header, netlist):
+    """header.inc and netlist.inc: signoff's header and netlist of this corner, by their paths."""
+    return {"header.inc": f".include {header}\n", "netlist.inc": f".include {netlist}\n"}
 
 
-def comp_deck(header, netlist):
-    # strobes (CLKC rising) at 50 ns + k 100 ns; ramps held 0.2 us, up over 3 us, back over 3 us
-    return f"""* model bench, comp: pulsdm_comp offset and hysteresis from input ramps, 10 MHz strobe
-{common_core(header, netlist)}
-.param vcm={{vdd/2}}
-.subckt bench_inv a y vdd vss wn=0.5 wp=1
-XN y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={{wn}} nf=1 ad={{wn*0.29}} as={{wn*0.29}} pd={{2*(wn+0.29)}} ps={{2*(wn+0.29)}}
-XP y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={{wp}} nf=1 ad={{wp*0.29}} as={{wp*0.29}} pd={{2*(wp+0.29)}} ps={{2*(wp+0.29)}}
-.ends
-* as comp_check.sp: CLKC through 100 ohm, 2 ns edges, into two kit inverters; inputs through 1 kohm with
-* 0.5 pF a side (OTA2's output and Ci2); Q and QB carry 20 fF
-VSS vss 0 0
-VDDB vddb 0 {{vdd}}
-VDD2 vdd2 0 {{vdd}}
-VDD3 vdd3 0 {{vdd}}
-VCM vcm 0 {{vcm}}
-VCK ck_s 0 PULSE(0 {{vdd}} 50n 2n 2n 48n 100n)
-RCK ck_s ck 100
-XBa ck ckb vddb vss bench_inv
-XBb ckb clkc vddb vss bench_inv wn=1 wp=2
-VD2 vd2 0 PWL(0 -1.2m 0.2u -1.2m 3.2u 1.2m 6.2u -1.2m)
-B2P inp2s 0 V = v(vcm) + 0.5*v(vd2)
-B2N inn2s 0 V = v(vcm) - 0.5*v(vd2)
-R2P inp2s inp2 1k
-R2N inn2s inn2 1k
-C2P inp2 vss 0.5p
-C2N inn2 vss 0.5p
-X2 vdd2 vss inp2 inn2 clkc q2 qb2 pulsdm_comp
-C2Q q2 vss 20f
-C2QB qb2 vss 20f
-VD3 vd3 0 PWL(0 -45m 0.2u -45m 3.2u 45m 6.2u -45m)
-B3P inp3s 0 V = v(vcm) + 0.5*v(vd3)
-B3N inn3s 0 V = v(vcm) - 0.5*v(vd3)
-R3P inp3s inp3 1k
-R3N inn3s inn3 1k
-C3P inp3 vss 0.5p
-C3N inn3 vss 0.5p
-X3 vdd3 vss inp3 inn3 clkc q3 qb3 pulsdm_comp
-C3Q q3 vss 20f
-C3QB qb3 vss 20f
-.control
-save v(q2) v(q3)
-* 0.5 ns step limit: the regenerating latch needs short steps to resolve a sub-mV input (comp_check uses
-* 0.2 ns; at tt the thresholds of both ramps were the same strobes at 0.2, 0.5 and 1 ns)
-tran 0.1n 6.3u 0 0.5n
-wrdata comp.txt v(q2) v(q3)
-.endc
-.end
-"""
+def probe_include(units):
+    """ota_probes.inc: nprb, and one MIM unit of each (w, l) with its 1 V AC source VPRBk."""
+    lines = ["* one cap_mim_m3_1 unit of each size in the integrators of $SIGNOFF_NETLIST (written by model_bench.py)",
+             f".csparam nprb = {len(units)}"]
+    for k, (w, l) in enumerate(units):
+        lines += [f"XPRB{k} prb{k} 0 sky130_fd_pr__cap_mim_m3_1 W={w} L={l} MF=1 m=1", f"VPRB{k} prb{k} 0 DC 0 AC 1"]
+    return "\n".join(lines) + "\n"
 
 
-PSR_CYCLES = 72
-PSR_RESET = 2
-PSR_SKIP = 4              # cycles of the record dropped while the CMFB and the bias settle after reset
-PSR_FREQ = FS / 64        # 4 kHz: one period in 64 cycles
-PSR_AMP = 0.05
-EDGE = 5e-9
-# Within a cycle (as benches/ota1_gain.sp): P1 20..1908 ns, P1D +10 ns; P2 1973..3871 ns, P2D +10 ns.
-PH_P1, PH_P1D, PH_P2, PH_P2D = (20e-9, 1908e-9), (30e-9, 1918e-9), (1973e-9, 3871e-9), (1983e-9, 3881e-9)
-PSR_SAMPLE = PH_P1[1] - 100e-9
-
-
-def psr_y(k):
-    """The bench's decision in cycle k (from the first cycle after reset): +1, -1, +1, ..."""
-    return 1 if (k - PSR_RESET) % 2 == 0 else -1
-
-
-def psr_deck(header, netlist):
-    def pulses(ph, ks):
-        pts = []
-        for k in ks:
-            a, b = k * TCLK + ph[0], k * TCLK + ph[1]
-            pts += [(a, 0), (a + EDGE, 1), (b, 1), (b + EDGE, 0)]
-        return pts
-
-    def p1like(ph):          # high from t = 0 (cycle 0's phase 1)
-        return [(0.0, 1), (ph[1], 1), (ph[1] + EDGE, 0)] + pulses(ph, range(1, PSR_CYCLES))
-
-    def p2like(ph):          # also high at t = 0 (operating point), low 10 ns later
-        return [(0.0, 1), (10e-9, 1), (10e-9 + EDGE, 0)] + pulses(ph, range(PSR_CYCLES))
-
-    def dac(sel):            # DACP = P2D.y, DACN = P2D.(not y), both off in reset
-        return [(0.0, 0)] + pulses(PH_P2D, [k for k in range(PSR_RESET, PSR_CYCLES) if (psr_y(k) == 1) == sel])
-
-    waves = {"p1": p1like(PH_P1), "p1d": p1like(PH_P1D), "p2": p2like(PH_P2), "p2d": p2like(PH_P2D),
-             "dacp": dac(True), "dacn": dac(False),
-             "rst": [(0.0, 1), (PSR_RESET * TCLK, 1), (PSR_RESET * TCLK + EDGE, 0)]}
-    lines = []
-    for node, pts in waves.items():
-        for suffix, inv in (("", False), ("b", True)):
-            body = " ".join(f"{t * 1e6:.5f}u {(1 - v) if inv else v}" for t, v in pts)
-            n = node + suffix
-            lines += [f"V{n} {n}_u 0 pwl({body})", f"B{n} {n}_s 0 V = v({n}_u) * v(vdd)", f"R{n} {n}_s {n} 1k"]
-    stop = PSR_CYCLES * TCLK
-    return f"""* model bench, psr: integ1 with its load (integ2) and the bias, VDD rippled, bench decisions
-{common_core(header, netlist)}
-VDD vdd 0 sin({{vdd}} {PSR_AMP} {PSR_FREQ})
-VPD pd 0 0
-BPDB pdb 0 V = v(vdd)
-XB vdd 0 pd ib1 ib2 vocm vcmi pulsdm_bias
-* phases and DAC selects: 0/1 waveforms times the rippled VDD (the clock generator's drivers sit on VDD),
-* 1 kohm, 5 ns edges. At t = 0 P1, P1D, P2, P2D and RST are all high, so that every summing node, output and
-* CMFB node has a DC path (VCMI, VOCM, IB) and the operating point is the reset state; P2 falls at 10 ns.
-{chr(10).join(lines)}
-VINP inp_s 0 0.9
-VINN inn_s 0 0.9
-RINP inp_s inp 1k
-RINN inn_s inn 1k
-VRP vrefp_s 0 1.5
-VRN vrefn_s 0 0.3
-{INTEG_PAIR}* gear (design notes: trapezoidal drift of kit FET currents). No klu: in this deck it took 36 Newton
-* iterations a timepoint (128k for 3 cycles, 65 s) against under 5 without it.
-.options method=gear
-.control
-save v(v1p) v(v1n) v(vdd)
-tran 100n {stop * 1e6:.4f}u 0 1u
-let v1 = v(v1p) - v(v1n)
-wrdata psr.txt v1 v(vdd)
-.endc
-.end
-"""
-
-
-def ron_deck(header, netlist):
-    text = (ROOT / "benches" / "switch_ron.sp").read_text()
-    body = text[:text.index(".control")]
-    return f"""* model bench, ron: on-resistance tables of the input and DAC gates (circuit of benches/switch_ron.sp)
-{common_core(header, netlist)}
-{body}
-.control
-dc VX 0.3 1.5 0.02
-let r1a = abs((v(inp1) - v(x1.lp))/i(VINP1))
-let r1b = abs((v(x1.lp) - v(vrefp1))/i(VINP1))
-let r1c = abs((v(inn1) - v(x1.ln))/i(VINN1))
-let r1d = abs((v(x1.ln) - v(vrefn1))/i(VINN1))
-let r2a = abs((v(vrefp2) - v(x2.dp))/i(VRP2))
-let r2b = abs((v(x2.dp) - v(x2.dn))/i(VRP2))
-let r2c = abs((v(x2.dn) - v(vrefn2))/i(VRP2))
-wrdata ron1.txt r1a r1b r1c r1d r2a r2b r2c
-alter VDP dc = 0
-alter VDPB dc = {{vdd}}
-alter VDN dc = {{vdd}}
-alter VDNB dc = 0
-alter VP2D dc = {{vdd}}
-alter VP2DB dc = 0
-dc VX 0.3 1.5 0.02
-let q1a = abs((v(inp1) - v(x1.lp))/i(VINP1))
-let q1b = abs((v(x1.lp) - v(vrefn1))/i(VINP1))
-let q1c = abs((v(inn1) - v(x1.ln))/i(VINN1))
-let q1d = abs((v(x1.ln) - v(vrefp1))/i(VINN1))
-let q2a = abs((v(vrefn2) - v(x2.dp))/i(VRN2))
-let q2b = abs((v(x2.dp) - v(x2.dn))/i(VRN2))
-let q2c = abs((v(x2.dn) - v(vrefp2))/i(VRN2))
-let q2d = abs((v(inp2) - v(x2.lp))/i(VINP2))
-let q2e = abs((v(x2.lp) - v(x2.ln))/i(VINP2))
-let q2f = abs((v(x2.ln) - v(inn2))/i(VINP2))
-wrdata ron2.txt q1a q1b q1c q1d q2a q2b q2c q2d q2e q2f
-.endc
-.end
-"""
+def switch_ron_circuit():
+    """switch_ron_circuit.inc: benches/switch_ron.sp up to its command block, unchanged."""
+    text = SWITCH_RON.read_text()
+    i = text.find(SWITCH_RON_END)
+    if i < 0:
+        raise BenchError(f"{SWITCH_RON}: no command block to end its circuit at")
+    return text[:i]
 
 
 # ---------------------------------------------------------------------------------------------------------
@@ -634,7 +314,8 @@ def block_parameters(workdir, env):
 
     # ---- ota ----
     units, groups = capacitor_units(netlist_capacitors(netlist))
-    log, d, secs["ota"] = run_deck(workdir, "ota", ota_deck(header, netlist, vdd, units), env,
+    inc = signoff_includes(header, netlist)
+    log, d, secs["ota"] = run_deck(workdir, "ota", env, dict(inc, **{"ota_probes.inc": probe_include(units)}),
                                    files=("noise1.txt", "noise2.txt"))
     vcmi, vocm, ib1, ib2 = echoed(log, "op", "ota", 1)[0]
     od1, od2, cm1, cm2, sc1, sc2 = echoed(log, "op2", "ota", 1)[0]
@@ -651,7 +332,10 @@ def block_parameters(workdir, env):
     p["ota1_gain_db"], p["ota2_gain_db"] = a10, a20
     p["v1_swing_v"], p["v2_swing_v"] = swing(pts, a10, 1), swing(pts, a20, 2)
     w = 2 * math.pi * 1e6
-    unit_pf = [-v / w * 1e12 for v in echoed(log, "probes", "ota", 1)[0]]     # I = j w C V, V = 1
+    probes = echoed(log, "probe", "ota", len(units))
+    if [int(round(k)) for k, _ in probes] != list(range(len(units))):
+        raise BenchError(f"ota: the MIM probes were not echoed as 0 .. {len(units) - 1}; see {d}/run.log")
+    unit_pf = [-v / w * 1e12 for _, v in probes]     # I = j w C V, V = 1
     if min(unit_pf) <= 0:
         raise BenchError(f"ota: a MIM probe read {min(unit_pf)} pF")
     for name, sides in groups.items():
@@ -667,7 +351,7 @@ def block_parameters(workdir, env):
         p.update(fit_noise(f, s, f"ota{k}"))
 
     # ---- comp ----
-    log, d, secs["comp"] = run_deck(workdir, "comp", comp_deck(header, netlist), env, files=("comp.txt",))
+    log, d, secs["comp"] = run_deck(workdir, "comp", env, inc, files=("comp.txt",))
     dat = np.loadtxt(d / "comp.txt", ndmin=2)
     if dat.shape[1] < 4 or dat[-1, 0] < 6.2e-6 or not np.all(np.isfinite(dat)):
         raise BenchError(f"comp: comp.txt does not cover the ramps; see {d}/run.log")
@@ -680,7 +364,7 @@ def block_parameters(workdir, env):
              comp_fine_ramp=1.0 if fine is not None else 0.0)
 
     # ---- psr ----
-    log, d, secs["psr"] = run_deck(workdir, "psr", psr_deck(header, netlist), env, files=("psr.txt",))
+    log, d, secs["psr"] = run_deck(workdir, "psr", env, inc, files=("psr.txt",))
     dat = np.loadtxt(d / "psr.txt", ndmin=2)
     t, v1, vd = dat[:, 0], dat[:, 1], dat[:, 3]
     if t[-1] < PSR_CYCLES * TCLK * 0.999 or not np.all(np.isfinite(dat)):
@@ -704,7 +388,8 @@ def block_parameters(workdir, env):
     p.update(xeq_1k_per_v=x1k, psrr_1k_db=-20 * math.log10(x1k))
 
     # ---- ron ----
-    log, d, secs["ron"] = run_deck(workdir, "ron", ron_deck(header, netlist), env, files=("ron1.txt", "ron2.txt"))
+    log, d, secs["ron"] = run_deck(workdir, "ron", env, dict(inc, **{"switch_ron_circuit.inc": switch_ron_circuit()}),
+                                   files=("ron1.txt", "ron2.txt"))
     vx, (r1a, r1b, r1c, r1d, r2a, r2b, r2c) = table(d / "ron1.txt", 7)
     vx2, (q1a, q1b, q1c, q1d, q2a, q2b, q2c, q2d, q2e, q2f) = table(d / "ron2.txt", 10)
     if vx.size != vx2.size or abs(vx[0] - 0.3) > 1e-6 or abs(vx[-1] - 1.5) > 1e-6:

@@ -214,7 +214,10 @@ set CH(C4) {0 IB CMC VCN INP LP VREFP VREFN INN LN VOCM CAP OUTP CAN OUTN RAP RX
             CBP CBN RBP RYP RBN RYN VSS}
 set CH(C3) {0 P1D DACP DACN P2 P1 RST PD P2D P2DB}
 set CH(C2) {0 VDD XN TAIL VBP VCN XP FP FN P1DB DACPB DACNB P2B P1B RSTB}
-set CH(C1) {0 VDD XP TAIL XN OUTP OUTN VCPR VCP VBP SP SN}
+# SP and SN take the two lowest tracks of C1: the input pair's gates rise to them across no other track, and no
+# mirror gate (VBP) or strip lands beside SP alone. With SP beside VBP (a line that follows VDD) SP carried
+# 8.3 fF more to VBP than SN did, which set the extracted supply rejection near 71 dB (design notes, "Twins").
+set CH(C1) {0 SP SN VDD XP TAIL XN OUTP OUTN VCPR VCP VBP}
 set CH(C0) {0 VBP VCP PDB}
 
 set XA 2.0         ;# first island
