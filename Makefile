@@ -3,7 +3,7 @@
 #   make sim BENCH=dc_track [CORNER=tt]   one bench at one corner through signoff
 #   make test               the README's test command: build, pytest, whole sign-off of every configuration
 #   make layout             every drawn leaf by its script layout/<cell>.tcl -> build/layout/<cell>.mag, .gds
-#   make layout-png         docs/integ1_layout.png from that GDS (layout/plot_layout.py)
+#   make layout-png         docs/<block>_layout.png of every drawn leaf from its GDS (layout/plot_layout.py)
 #   make crossings          each block's shortest bench at the crossing corners (sweeps/crossings.toml; not in CI)
 #   make logic, make flow   the sequencer's bench and reset test, its stock OpenROAD flow, by hand
 #   make plots              the datasheet's curves: model and wakeup benches through signoff, then docs/plots.py
@@ -95,7 +95,7 @@ build/layout/%.gds: layout/%.tcl layout/devices.tcl
 
 # The layout picture in docs/ (KLayout's Python module, which $(PYTHON_EXE) has).
 layout-png: layout
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/pulsdm_integ1.gds docs/integ1_layout.png
+	for c in $(DRAWN); do $(PYTHON_EXE) layout/plot_layout.py build/layout/$$c.gds docs/$${c#pulsdm_}_layout.png || exit 1; done
 
 # The sequencer by hand (CI runs the same scripts as signoff's command benches logic_bench, logic_reset, flow).
 .PHONY: logic flow plots

@@ -1,9 +1,10 @@
 """Results table of README.md and docs/datasheet.md, written from one sign-off run's figures.
 
-    python3 docs/tables.py RUN_DIR INTEG1_RUN_DIR "label of the run" README.md docs/datasheet.md
+    python3 docs/tables.py SIGNOFF_DIR "label of the run" README.md docs/datasheet.md
 
-RUN_DIR is a `signoff run signoff/pulsdm.toml` output folder (spec/values.csv, report.json), INTEG1_RUN_DIR the one of
-signoff/integ1.toml. The table replaces the text between the markers <!-- results:begin --> and
+SIGNOFF_DIR is the folder of one `make signoff` (build/signoff): SIGNOFF_DIR/pulsdm holds the output of `signoff run
+signoff/pulsdm.toml` (spec/values.csv, report.json), and SIGNOFF_DIR/<leaf> that of each drawn leaf's own
+configuration, signoff/<leaf>.toml (LEAVES below). The table replaces the text between the markers <!-- results:begin --> and
 <!-- results:end --> in each file named, so that the README and the datasheet carry the same figures, and, where
 a file has the markers <!-- model:begin --> and <!-- model:end -->, the model bench's parameters at each corner. Every cell is
 a figure of values.csv; the state column is signoff's verdict for the row (report.json), and the source column
@@ -19,6 +20,13 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 TRANSISTORS = "transistors: integ1 extracted (C), other leaves schematic"
+# each drawn leaf's own configuration, and what its bench simulates
+LEAVES = {
+    "integ1": "integ1, integ2 and the bias extracted (C) in its bench",
+    "integ2": "integ2, the comparator and the bias extracted (C) in its bench",
+    "bias": "the bias extracted (C)",
+    "comp": "the comparator extracted (C)",
+}
 SOURCE = {
     "model": "model; parameters from block simulations at the corner (integ1 extracted, others schematic)",
     "agreement": "model against " + TRANSISTORS,
@@ -101,10 +109,12 @@ def states(run):
     return out, report["verdict"]
 
 
-def table(run, integ1_run, label):
+def table(signoff_dir, label):
+    run = pathlib.Path(signoff_dir) / "pulsdm"
     values, (state, verdict) = read_values(run), states(run)
-    ivalues, (istate, iverdict) = read_values(integ1_run), states(integ1_run)
-    lines = [f"Figures of {label}: signoff/pulsdm.toml ended SIGNOFF {verdict}, signoff/integ1.toml SIGNOFF {iverdict}. "
+    leaf = {k: (read_values(pathlib.Path(signoff_dir) / k), states(pathlib.Path(signoff_dir) / k)) for k in LEAVES}
+    verdicts = ", ".join(f"signoff/{k}.toml SIGNOFF {leaf[k][1][1]}" for k in LEAVES)
+    lines = [f"Figures of {label}: signoff/pulsdm.toml ended SIGNOFF {verdict}; {verdicts}. "
              "Written by docs/tables.py from those runs' spec/values.csv and report.json.", "",
              "| row | limit | " + " | ".join(CORNERS) + " | from | state |",
              "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
@@ -113,11 +123,13 @@ def table(run, integ1_run, label):
         lines.append(f"| {name}: {spec.get('about', '')} | {limit_text(spec)} | "
                      + " | ".join(cells(values, name, c) for c in CORNERS)
                      + f" | {SOURCE.get(bench, TRANSISTORS)} | {state.get(name, 'not run')} |")
-    for spec in rows_of("signoff/integ1.toml"):
-        name = spec["name"]
-        lines.append(f"| {name} (signoff/integ1.toml): {spec.get('about', '')} | {limit_text(spec)} | "
-                     + " | ".join(cells(ivalues, name, c) for c in CORNERS)
-                     + f" | integ1 extracted (C) in its bench | {istate.get(name, 'not run')} |")
+    for k, source in LEAVES.items():
+        lvalues, (lstate, _) = leaf[k]
+        for spec in rows_of(f"signoff/{k}.toml"):
+            name = spec["name"]
+            lines.append(f"| {name} (signoff/{k}.toml): {spec.get('about', '')} | {limit_text(spec)} | "
+                         + " | ".join(cells(lvalues, name, c) for c in CORNERS)
+                         + f" | {source} | {lstate.get(name, 'not run')} |")
     return "\n".join(lines)
 
 
@@ -145,8 +157,9 @@ def insert(doc, begin, end, text, f):
 
 
 def main():
-    run, integ1_run, label, *files = sys.argv[1:]
-    text = table(run, integ1_run, label)
+    signoff_dir, label, *files = sys.argv[1:]
+    run = pathlib.Path(signoff_dir) / "pulsdm"
+    text = table(signoff_dir, label)
     mtext = None
     for f in files:
         p = pathlib.Path(f)

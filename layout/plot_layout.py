@@ -1,5 +1,6 @@
-# Generates docs/integ1_layout.png from the GDS that layout/pulsdm_integ1.tcl writes (`make layout-png`).
+# Generates docs/<block>_layout.png from the GDS that layout/pulsdm_<block>.tcl writes (`make layout-png`).
 # Usage: $PYTHON_EXE layout/plot_layout.py build/layout/pulsdm_integ1.gds docs/integ1_layout.png
+# (integ1's picture carries the block notes below; the other blocks' a scale bar only)
 # Draws the main drawing layers of the flat cell with KLayout's Python module, a few labels for the blocks,
 # and a scale bar; no cut layers (they would only grey the picture).
 import sys
@@ -50,7 +51,7 @@ def main(gds, png):
     # annotations: block names and a 20 um scale bar, drawn as text and boxes on a scratch layer
     note = ly.layer(255, 0)
     dbu = ly.dbu
-    for (x, y), text in NOTES:
+    for (x, y), text in (NOTES if top.name == "pulsdm_integ1" else []):
         top.shapes(note).insert(db.DText(text, db.DTrans(x, y)))
     top.shapes(note).insert(db.DBox(0.0, -15.0, 20.0, -14.0))
     top.shapes(note).insert(db.DText("20 um", db.DTrans(22.0, -15.5)))
