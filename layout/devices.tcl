@@ -153,3 +153,46 @@ proc mim {x y s} {
     R m4 [expr {$x+0.195}] [expr {$y+0.195}] [expr {$x+$s-0.195}] [expr {$y+$s-0.195}]
     R mimcc [expr {$x+0.2}] [expr {$y+0.2}] [expr {$x+$s-0.2}] [expr {$y+$s-0.2}]
 }
+
+# a dummy MIM unit (capm lower left x, y, size s): bottom plate widened outward by 1.6 um on side s|n|w|e over a
+# metal2 VSS ring ring_d outside the unit (via2), top plate joined to the bottom plate there (via3)
+proc mimdummy {x y s side ring_d} {
+    set xc [expr {$x + $s/2.0}]
+    set yc [expr {$y + $s/2.0}]
+    switch $side {
+        s { R m3 [expr {$x-0.2}] [expr {$y-1.6}] [expr {$x+$s+0.2}] $y
+            R m4 [expr {$xc-1.0}] [expr {$y-0.9}] [expr {$xc+1.0}] [expr {$y+1.0}]
+            V3 $xc [expr {$y-0.61}]
+            V2 $xc [expr {$y-$ring_d}] }
+        n { R m3 [expr {$x-0.2}] [expr {$y+$s}] [expr {$x+$s+0.2}] [expr {$y+$s+1.6}]
+            R m4 [expr {$xc-1.0}] [expr {$y+$s-1.0}] [expr {$xc+1.0}] [expr {$y+$s+0.9}]
+            V3 $xc [expr {$y+$s+0.61}]
+            V2 $xc [expr {$y+$s+$ring_d}] }
+        w { R m3 [expr {$x-1.6}] [expr {$y-0.2}] $x [expr {$y+$s+0.2}]
+            R m4 [expr {$x-0.9}] [expr {$yc-1.0}] [expr {$x+1.0}] [expr {$yc+1.0}]
+            V3 [expr {$x-0.61}] $yc
+            V2 [expr {$x-$ring_d}] $yc }
+        e { R m3 [expr {$x+$s}] [expr {$y-0.2}] [expr {$x+$s+1.6}] [expr {$y+$s+0.2}]
+            R m4 [expr {$x+$s-1.0}] [expr {$yc-1.0}] [expr {$x+$s+0.9}] [expr {$yc+1.0}]
+            V3 [expr {$x+$s+0.61}] $yc
+            V2 [expr {$x+$s+$ring_d}] $yc }
+        default { error "mimdummy: side $side" }
+    }
+}
+
+# label net on metal2 at the left end of its track in the first of the channels (in that order) that holds
+# it; idx > 0 also makes it port idx (ports in the subcircuit's order)
+proc labelnet {net idx channels} {
+    global TR
+    foreach c $channels {
+        if {[info exists TR($c,$net)]} {
+            set x [expr {[lindex [lsort -real $TR($c,$net)] 0] - 0.19}]
+            set t [ty $c $net]
+            box values [q $x]um [q $t]um [q $x]um [q $t]um
+            label $net c metal2
+            if {$idx > 0} { port make $idx }
+            return
+        }
+    }
+    error "no track to label $net"
+}

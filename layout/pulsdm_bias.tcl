@@ -256,22 +256,9 @@ foreach key [array names TR] {
 
 # ================================================================ labels: every port, in the subcircuit's order
 set PORTS {VDD VSS PD IB1 IB2 VOCM VCMI}
-proc labelnet {net idx} {
-    global CH TR
-    foreach c {CA CB CC CD} {
-        if {[info exists TR($c,$net)]} {
-            set x [expr {[lindex [lsort -real $TR($c,$net)] 0] - 0.19}]
-            set t [ty $c $net]
-            box values [q $x]um [q $t]um [q $x]um [q $t]um
-            label $net c metal2
-            if {$idx > 0} { port make $idx }
-            return
-        }
-    }
-    error "no track to label $net"
-}
+set LABEL_CHANNELS {CA CB CC CD}
 set i 1
-foreach p $PORTS { labelnet $p $i; incr i }
+foreach p $PORTS { labelnet $p $i $LABEL_CHANNELS; incr i }
 
 select top cell
 puts "pulsdm_bias bounding box (um): [box values]"

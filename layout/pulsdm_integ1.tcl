@@ -92,24 +92,7 @@ for {set i 0} {$i < 6} {incr i} {
         } else {
             # dummy: bottom plate widened outward over the VSS ring (via2), top plate joined to it (via3)
             if {$j == 0} { set side s } elseif {$j == 4} { set side n } elseif {$i == 0} { set side w } else { set side e }
-            switch $side {
-                s { R m3 [expr {$x-0.2}] [expr {$y-1.6}] [expr {$x+$S+0.2}] $y
-                    R m4 [expr {$xc-1.0}] [expr {$y-0.9}] [expr {$xc+1.0}] [expr {$y+1.0}]
-                    V3 $xc [expr {$y-0.61}]
-                    V2 $xc [expr {$y-$RING_D}] }
-                n { R m3 [expr {$x-0.2}] [expr {$y+$S}] [expr {$x+$S+0.2}] [expr {$y+$S+1.6}]
-                    R m4 [expr {$xc-1.0}] [expr {$y+$S-1.0}] [expr {$xc+1.0}] [expr {$y+$S+0.9}]
-                    V3 $xc [expr {$y+$S+0.61}]
-                    V2 $xc [expr {$y+$S+$RING_D}] }
-                w { R m3 [expr {$x-1.6}] [expr {$y-0.2}] $x [expr {$y+$S+0.2}]
-                    R m4 [expr {$x-0.9}] [expr {$yc-1.0}] [expr {$x+1.0}] [expr {$yc+1.0}]
-                    V3 [expr {$x-0.61}] $yc
-                    V2 [expr {$x-$RING_D}] $yc }
-                e { R m3 [expr {$x+$S}] [expr {$y-0.2}] [expr {$x+$S+1.6}] [expr {$y+$S+0.2}]
-                    R m4 [expr {$x+$S-1.0}] [expr {$yc-1.0}] [expr {$x+$S+0.9}] [expr {$yc+1.0}]
-                    V3 [expr {$x+$S+0.61}] $yc
-                    V2 [expr {$x+$S+$RING_D}] $yc }
-            }
+            mimdummy $x $y $S $side $RING_D
         }
     }
 }
@@ -380,23 +363,10 @@ foreach key [array names TR] {
 set PORTS {VDD VSS INP INN VREFP VREFN VCMI VOCM IB PD PDB RST RSTB P1 P1B P1D P1DB P2 P2B P2D P2DB
            DACP DACPB DACN DACNB OUTP OUTN}
 set PROBES {SP SN LP LN RP RN CMC}
-proc labelnet {net idx} {
-    global CH TR
-    foreach c {C4 C3 C2 C1 C0 C5} {
-        if {[info exists TR($c,$net)]} {
-            set x [expr {[lindex [lsort -real $TR($c,$net)] 0] - 0.19}]
-            set t [ty $c $net]
-            box values [q $x]um [q $t]um [q $x]um [q $t]um
-            label $net c metal2
-            if {$idx > 0} { port make $idx }
-            return
-        }
-    }
-    error "no track to label $net"
-}
+set LABEL_CHANNELS {C4 C3 C2 C1 C0 C5}
 set i 1
-foreach p $PORTS { labelnet $p $i; incr i }
-foreach p $PROBES { labelnet $p 0 }
+foreach p $PORTS { labelnet $p $i $LABEL_CHANNELS; incr i }
+foreach p $PROBES { labelnet $p 0 $LABEL_CHANNELS }
 
 select top cell
 puts "pulsdm_integ1 bounding box (um): [box values]"
