@@ -403,3 +403,159 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   one sample. The comparator's offset spread under mismatch is therefore not measured now (no row asks it;
   the architecture's budget is sigma <= 15 mV); a row with signoff's samples would bring it back, at about
   85 s a sample.
+
+## Cost of a clock cycle, second look (design review B-5)
+
+- **Where a cycle's time goes** (scratch copy of the dc_track deck that `signoff sim` wrote at tt, xdc = 0.3,
+  cut to 24 cycles after READY, 37.6 cycles in all; integ1 extracted, the rest schematic; ngspice's
+  `rusage all`; /work/exp/cost, not kept; 2026-12-24):
+
+  | quantity | figure |
+  |---|---|
+  | MOSFETs by block | clock generator 114, integ2 121, integ1 106 (extracted, dummies included), bias 52, comparator 27, kit cells of the top and the sequencer's buffers 34 |
+  | capacitors | 679 (integ1's extraction) and 10 (integ2's estimates, since removed) |
+  | time | 81 s alone; 77 to 86 s with three other runs beside it |
+  | of it | matrix load (device and capacitor evaluation) 71 %, factor 13 %, solve 3 %, truncation 3 % |
+  | timepoints | 12,687, of which 3,237 (26 %) rejected by the truncation check |
+  | Newton iterations | 59,815: 4.7 a timepoint |
+  | accepted points a cycle after READY | 283 |
+
+  Accepted points a cycle by time after each CLK edge (the same for the rising and the falling edge within
+  a few points): 0 to 2 ns 3, 2 to 5 ns 29 (the input gate, the phase that closes), 5 to 20 ns 13 (the slow
+  delay chain), 20 to 30 ns 56 to 62 (the delayed phase closes and the other phase opens: drivers, switches,
+  the comparator's strobe and regeneration at the rising edge), 30 to 100 ns 25 to 28 (the integrators
+  settle), 100 ns to the next edge 12 to 22. So about 85 % of the points lie in two bursts an edge; a
+  non-overlapping clock whose delayed phase closes after its phase needs both, so the burst count is at
+  its least. The batch-of-eight figure against a run alone was not measured cleanly in this issue (the
+  machine was shared with three helpers' runs); the former figures stand (1.35 s scratch, 1.76 to 1.98 s in
+  CI's psrr batches of eight).
+- **Attempts** (the same deck, each run side by side with the deck as it is, 2026-12-24):
+  1. A CLK source without breakpoints: a B-source 0.5 vdd (1 + tanh(273 sin(2 pi (t - T/2 - 2.5 ns)/T))),
+     whose edges are 5 ns from 10 % to 90 % as the PULSE's: 105.5 s against 85.8 s (1.23 times), 79,966
+     Newton iterations against 59,815, the same number of timepoints. The PULSE's breakpoints are not
+     what costs.
+  2. The default sparse solver in place of klu: 112.9 s (1.32 times).
+  3. The smooth source with a print step of 1 ns: 104.4 s (1.22 times).
+  None is adopted; none changes the circuit. The best figure is the cycle of the main of 520e87a itself.
+- **The drawn leaves' own cost.** The same 24-cycle deck with integ2, the bias and the comparator swapped
+  for their extracted netlists (`signoff extract`, capacitance only: 835, 266 and 199 capacitors, against
+  679 for integ1), two runs of each side by side: 101 and 111 s against 77 s (1.31 to 1.43 times); the
+  matrix load rose by a third with the same number of MOSFETs, so the extracted capacitors, not the
+  devices, make the difference. About 40 % of them are below 0.1 fF and hold under 1 % of the
+  capacitance (integ2: 398 of 846, 0.9 %).
+- **What follows.** CI took 113.6 minutes on the main of 520e87a; with the three leaves extracted in every
+  whole-core bench it would pass its 120-minute cut. So in this issue the drawn leaves are judged in their
+  own configurations and pulsdm.toml's benches keep their schematics (signoff/pending,
+  extracted_leaves_in_core and cycle_cost). Halving the cycle needs fewer devices (a clock generator of fewer
+  than 114, integ2's 121) and fewer extracted capacitors (signoff accepts a project's own extraction that
+  holds at least half of Magic's capacitance; one that folds the smallest couplings into their nets' ground
+  capacitance would keep the total), each shown converged (L-1) with a latch-flip count over the 40 psrr
+  records. Not done in this issue.
+
+## Integrator 1's twins (layout/pulsdm_integ1.tcl)
+
+- **What failed.** On the extracted integ1 the supply rejection sat near 71 dB at every tt sample (70.1 to
+  73.4 dB) where the schematic gave 72.6 to 94.9 dB.
+- **Trace** (the extracted netlist that signoff simulates, each capacitor summed by net pair; a twin pair
+  compared with the pair of twins, P against N; 2026-12-24): totals SP 313.0 / SN 310.9 fF, LP 80.5 / LN
+  104.0, RP 72.8 / RN 74.3, OUTP 438.7 / OUTN 440.2, FP 65.8 / FN 57.3, CBP 67.2 / CBN 72.3, RAP 82.7 / RAN
+  75.5 fF. Between a net and lines that carry the VDD ripple: SP to VBP 8.72 fF against SN to VBP 0.41 fF
+  (VBP, the PMOS mirrors' gate line, follows VDD), SN to VDD 4.08 against SP to VDD 2.36, FN to VDD 4.26
+  against FP to VDD 2.68, OUTN to VCPR 8.48 against OUTP to VCPR 0.00. Other large differences: OUTN to
+  RAP 18.6 fF against OUTP to RAN 0.2; CAN to OUTP 18.2 against CAP to OUTN 0.1; CBN to RBP 15.7 against
+  CBP to RBN 0.5; LN to OUTN 13.4 against LP to OUTP 2.8.
+- **Cause.** In channel C1 the tracks ran VDD XP TAIL XN OUTP OUTN VCPR VCP VBP SP SN: SP lay beside VBP
+  along the whole input pair, SN one track further off. A ripple on VBP puts charge on SP alone, which
+  integrator 1 takes as input. At 1 kHz and 20 mV, 8.3 fF on a summing node gives about 4 uV of x_eq
+  against the 5.6 uV measured.
+- **Fix, first attempt (kept):** SP and SN on the two lowest tracks of C1 (SP SN VDD XP TAIL XN OUTP OUTN
+  VCPR VCP VBP): the input pair's gates rise to them across no other track and no mirror gate lands beside
+  SP alone. integ1_psrr at tt, nominal (`signoff sim signoff/pulsdm.toml integ1_psrr --corner tt --samples
+  0` in two copies of the tree side by side): 71.10 dB before, 82.45 dB after; |X_eq(1 kHz)| 5.57 uV
+  before, 1.51 uV after; v1_peak 0.2405 V both. The extraction after it: SP to VBP gone, but SN to VDD
+  9.65 fF against SP to VDD 3.72 (SN now lies beside the VDD track).
+- **Second attempt (not kept):** SP SN TAIL VDD XP XN OUTP OUTN VCPR VCP VBP, so that SN lies beside TAIL,
+  not VDD: SN to TAIL 9.75 against SP to TAIL 1.78 fF, TAIL to XN 14.2 against TAIL to XP 0.5; integ1_psrr
+  at tt, nominal, 75.42 dB (x_eq 3.39 uV). TAIL moves with the supply too.
+- **Still open.** The twins do not match within 1 % or 0.5 fF (the list above, less SP to VBP); the
+  channels need a mirrored order (each net's neighbours the twins of its twin's), as integ2 and the
+  comparator are drawn. The 40 psrr samples of the CI run of this issue are the figures after the first
+  fix (README).
+
+## Integrator 2, the bias and the comparator drawn (layout/pulsdm_integ2.tcl, pulsdm_bias.tcl, pulsdm_comp.tcl)
+
+Each is one flat cell painted by its own script with the procedures of layout/devices.tcl; each is signed
+off in its own configuration (signoff/integ2.toml, bias.toml, comp.toml: drc in KLayout and Magic, lvs,
+pex, one row of the project's own at the five corners). Runs of 2026-12-24 on the working tree, repeated in
+CI (README).
+- **integ2.** 90.0 x 177.9 um (16,022 um2): a 6 x 6 array of the schematic's 6.9 um MIM unit in a ring of
+  28 dummies, P units in columns 0, 2, 4 and N units in the mirrored columns 5, 3, 1; device rows with
+  channels in which each twin track is the mirror of its twin's and each wire is drawn on to its twin's
+  track. Twins after extraction: SP/SN 139.37/139.15 fF (0.16 %), OUTP/OUTN 181.6/181.9, FP/FN 32.0/32.1,
+  RP/RN 0.1 %, DP/DN 0.3 %, LP/LN 1.8 %, XP/XN 2.2 %, VREFP/VREFN 5.3 %. Row ota2_gain (benches/ota2_gain.sp:
+  integ2 integrating in feedback with real phases, loaded by the comparator, its input from bench sources
+  through 1 kohm): 70.33 / 69.54 / 70.36 / 69.69 / 70.72 dB at tt, ss_cold, ss_hot, ff_cold, ff_hot
+  (schematic 70.76 dB at tt). gain_swing_db is 55.5 dB at ss_hot (printed, not a row). The estimated
+  bottom-plate capacitors CW_bp_* left the schematic.
+  Failures on the way: (1) 1,050 Magic errors capm.11 (MIM to unrelated metal3 under 1.34 um): channels
+  sized for metal3 spacing only; fix, a channel of n tracks is 2.3 + 0.8 n um with its first track 1.55 um
+  from the capacitor, and stacked vias get a 0.49 um metal3 pad (met3.6). (2) lvs refused ideal elements:
+  the estimates were still in the schematic; removed. (3) SN carried 6.3 fF to VBP against SP's 0.47 fF on
+  the first cut: twin tracks had different neighbours and lengths; fix, twins nested in every channel. (4)
+  met3.2 where spines crossed riser landings, capm.11 by a metal3 jumper near a dummy: spines moved beyond
+  the outermost riser, the ring's VSS joined on metal2.
+- **Bias.** 127.35 x 140.57 um (17,902 um2): the constant-gm core as MN2 MN2 MN1 MN2 MN2, the divider and
+  RB as res_high_po bars each with a dummy bar at both sides, COCM and CCMI side by side with nothing over
+  or under them. Row bias_start: 7.997 / 9.542 / 8.462 / 8.561 / 8.277 us (schematic 8.698 / 9.123 / 8.656
+  / 8.991 / 8.755). The PMOS mirrors (one W = 6 um, L = 8 um finger each) are on shared sources, placed
+  symmetrically, not common-centroid: splitting the fingers would move them into another model bin.
+  Failures on the way: (1) met3.6 at four riser feet (via2 and via3 on a 0.38 um metal3 square): 0.6 um
+  pads. (2) Magic reads a res_high_po's L as its drawn body plus 0.16 um: bodies drawn 0.16 um short, as in
+  integ1. (3) start_us read 10.00 us at tt on a first draft: IB1 crossed +2.03 % at the end of the VDD ramp;
+  VPB and VNB, the core's gate lines, lay on adjacent tracks (17.1 fF); reordered beside quiet lines (3.9
+  fF), the peak is +1.19 %. The figure sits a few fF from the 2 % band, so it is sensitive to that coupling.
+- **Comparator.** 40.2 x 26.3 um (1,059 um2), mirror-symmetric about its centre line, input pair A B | B A,
+  the SR latch and buffers as mirror twins at both ends. Row comp_decision (comp_check at 1 mV, worse of
+  the two signs): 3.42 / 6.89 / 5.85 / 2.19 / 2.27 ns (schematic 1.20 ns at tt); offset and hysteresis of
+  the nominal devices within one 0.04 mV step of zero at every corner. Failures on the way: (1) no decision
+  at 1 mV on the first draw (offset +2.5 mV): DP carried 0.85 fF more than DN (about 5.7 mV per fF); DP and
+  DN swap tracks at the centre line, 0.01 fF apart now. (2) 0.4 mV of hysteresis: Q ran beside OP (3.5 fF
+  against 0.8 to ON); Q and QB kept off OP and ON. (3) OP and ON 0.74 fF apart: a VSS track above ON; 0.06
+  fF. (4) INP 0.36 fF more to CLKC than INN: a VSS shield on each side.
+- **Not in the whole-core benches yet.** pulsdm.toml simulates these three leaves from their schematics
+  (section above; signoff/pending). benches/wakeup.sp reads IB1 through a device of the bias
+  (xbias.xmpo1), which an extracted bias renumbers; it needs another reading first.
+
+## Model bench decks as plain files (benches/model/)
+
+- The four decks that benches/model_bench.py wrote as Python text are plain decks now (ota.sp, comp.sp,
+  psr.sp, ron.sp, with integ_pair.inc); the script writes only small includes (the header and netlist
+  paths, the MIM unit probes) and fits. psr.sp's phases, formerly PWL lists computed in Python, are PULSE
+  sources of the same waveform (agree within 1.4e-11 V at every timepoint, a scratch run with no circuit).
+- **Check** (`signoff sim signoff/pulsdm.toml model` at tt and ss_hot before and after, 2026-12-24):
+  sndr_db 88.2376 (tt) and 88.1178 dB (ss_hot) before and after; 85 of 94 printed lines equal; the ota,
+  comp and ron decks' outputs byte-identical. The eight figures of the psr fit moved by 2 to 7 % (xeq_per_v
+  -2.748e-4 to -2.691e-4 at tt): that deck is sensitive to its step sequence (adding one unused 1 kohm
+  source to the old deck moved xeq_per_v by 4.5 %; v1 parts by up to 3.7 uV after 9 cycles). At reltol 1e-5
+  the old and new decks agree within 0.3 % (-2.629e-4 and -2.636e-4). Each change is within 0.15 of the
+  fit's own standard error.
+- The model also runs at the comparator offset budget's 3 sigma, +45 and -45 mV, beside the nominal
+  offset, and prints sndr_db as the worst (design review B-3); with ideal blocks the three read 99.99,
+  99.79 and 100.16 dB (noiseless, 2^20 samples).
+
+## Comparator offset under mismatch (benches/comp_offset.sp)
+
+- Row comp_offset (project row, design review B-3): each of signoff's 8 fixed-seed samples at tt and at
+  ss_cold within the 45 mV that the model assumes. Scratch run of 2026-12-24 on the schematic: |offset| at
+  most 8 mV at tt (sigma 5.2 mV over the 8 samples) and 6 mV at ss_cold (sigma 4.1 mV), on the ramp's 2 mV
+  grid; hysteresis 0. About 20 s a sample.
+- The comparator's schematic is what pulsdm.toml simulates (its drawn view is in comp.toml).
+
+## `make run` on a clean clone
+
+- **What failed.** `make run XDC=0.3`, the README's first command, stopped on a clean clone: it built the
+  netlists and the sequencer but not integ1's GDS, which signoff extracts.
+- **Fix.** `make run` builds every drawn leaf (layout/pulsdm_*.tcl) first, says what it simulates and about
+  how long, and prints mean_y, track_error and idd_ua with its run folder; tests/test_make_run.py runs
+  `make -n run` in a copy of the tracked files with no build/ and fails unless every netlist, every GDS
+  that pulsdm.toml names and the sequencer are built before signoff is called.

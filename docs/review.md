@@ -1,8 +1,8 @@
 # pulsdm review table
 
 One line for each finding of the design review of the plan (DR-1 to DR-9, held before any circuit
-existed), of the second review of the plan (cases numbered R2-n), and of the review of the first whole
-circuit (L-1 to L-8), with the test or run that
+existed), of the second review of the plan (cases numbered R2-n), of the review of the first whole
+circuit (L-1 to L-8), and of the review of the drawn-macro plan (B-1 to B-5), with the test or run that
 answers it and its state. "Met" means the named run shows it at the corners named; figures are in the
 README's results table with the run that made them.
 
@@ -24,5 +24,10 @@ README's results table with the run that made them.
 | L-4 CI would not fit at the right tolerance | whole CI within 90 minutes, a cycle at most 1.4 s with eight runs on eight cores | delayed phases rise with their phase in pulsdm_clkgen, klu, chgtol 1e-13, psrr record 8 cycles after READY, decks stop 3 to 4 us after their last measure (design notes, "Cost of a clock cycle", "Device bypass") | missed: CI's whole run on a clean clone of commit 520e87a, with the model, agreement, faults and flow added, took 113.6 minutes (under the 120-minute cut, over the 90 budgeted); device bypass, which cut a quarter, was taken out because it made a gate keep its output (design notes, "Device bypass"); open |
 | L-5 model fault could not move sndr once integ1 is extracted | one patch to schematic and layout script alike | tests/faults/ota1_min_input_pair.patch, built with `make netlist layout` ([[fault]] ota1_min_input_pair, fails spec:sndr); the patched layout matches its patched schematic in lvs | met: caught in the CI run of commit 520e87a; scratch copy: sndr 73.99 dB at tt and 73.84 dB at ss_cold against 78 (OTA1 flicker in band 86 to 88 uV against 11) |
 | L-6 convergence proof looser than the rejection limit | \|X_eq(1 kHz)\| at 1e-4 within 3.5 uV of 1e-5 | the integ1_psrr deck at tt at 1e-4 and at 1e-5 (design notes, "Converged tolerance") | met: 0.499 against 0.085 uV, 0.41 uV apart (tt, nominal, schematic) |
-| L-7 extracted integ1 would hide probed inner nets | layout labels every probed net; a test checks it | layout/pulsdm_integ1.tcl labels every port and SP, SN, LP, LN, RP, RN on metal2 in the top cell; tests/test_layout_labels.py fails on any missing name or a missing layout; the extracted netlist carries those nets (design notes, "Integrator 1 drawn") | met |
+| L-7 extracted integ1 would hide probed inner nets | layout labels every probed net; a test checks it | layout/pulsdm_integ1.tcl labels every port and SP, SN, LP, LN, RP, RN on metal2 in the top cell; tests/test_layout_labels.py fails on any missing name or a missing layout; the extracted netlist carries those nets (design notes, "Integrator 1 drawn"); for integ2, the bias and the comparator, tests/test_drawn_labels.py reads every bench (benches/model/ too) for each drawn leaf's probed nets and checks its port labels and their order, and fails on a device probe into a leaf that pulsdm.toml simulates extracted | met |
 | L-8 SNDR estimate test is expected to miss | listed miss with both figures | tests/test_sndr.py (xfail, figures printed in pytest's summary), signoff/pending sndr_estimate_test | open, as planned: 97.92 against 105.28 dB (OSR 256), 83.13 against 90.23 dB (OSR 128); see DR-6 |
+| B-1 the wire-load table would count the leaves twice, lose where each wire couples, and fail lvs | pulsdm_top without capacitors; the top's own extracted wiring as a generated netlist, each capacitor between its two nets; a test against a fresh extraction | none yet: it needs the drawn macro (next issue; signoff/pending macro) | open |
+| B-2 planted faults stop being caught once their blocks are drawn | a fault in a drawn block patches its schematic and its script alike; patches rebased after each redraw | tests/faults/bias_startup_gate.patch edits xschem/pulsdm_bias.sch and layout/pulsdm_bias.tcl (build "make netlist layout", in pulsdm.toml and in signoff/bias.toml, where the bias is extracted); the two integ1 patches rebased on the redrawn integ1 script and the shared devices.tcl (patched GDS checked equal before and after the move) | met when CI shows every fault caught: see the README's line on faults for the CI run of this issue |
+| B-3 two new rows could not be met as worded | the comparator drawn in the same step; the model states the 3 sigma comparator offset beside the nominal and prints the worse SNDR; a sample row shows the comparator's sigma | layout/pulsdm_comp.tcl and signoff/comp.toml (row comp_decision); benches/model_bench.py runs the model at the nominal offset and at +-45 mV and prints sndr_db as the worst; benches/comp_offset.sp, row comp_offset (8 samples at tt and ss_cold, at most 45 mV) in pulsdm.toml; signoff/integ2.toml's row reads the drawn comparator | met: comp_offset, comp_decision, ota2_gain and sndr in the CI run of this issue (README); the comparator in pulsdm.toml's whole-core benches is still its schematic (signoff/pending extracted_leaves_in_core) |
+| B-4 the drawn macro would have been the analog core only | pulsdm_macro with the sequencer's post-flow netlist; its lvs, LEF and row | none yet (next issue; signoff/pending macro) | open |
+| B-5 the run-time arithmetic did not give the budget | a cycle at most half of the main of 520e87a, side by side in batches of eight; CI within 75 minutes | where the time goes, three attempts and the drawn leaves' cost in the design notes ("Cost of a clock cycle, second look"); CI's wall time of this issue's run (README) | missed: best figure 1.0 of that main (no attempt adopted); integ2, the bias and the comparator extracted would cost 1.31 to 1.43 times, so pulsdm.toml keeps their schematics; signoff/pending cycle_cost, ci_budget |
