@@ -32,14 +32,22 @@ ngspice with its wake-up sequencer (SystemVerilog) co-simulated through d_cosim.
 ```
 
 Leaves (xschem, one block a file, under xschem/, each drawn by hand): pulsdm_bias, pulsdm_integ1,
-pulsdm_integ2, pulsdm_comp, pulsdm_clkgen. Integrator 1 is also drawn as layout by one Magic Tcl script
-(layout/pulsdm_integ1.tcl, `make layout`; picture in docs/integ1_layout.png): common-centroid Cs1/Ci1 array
-in a ring of dummies, interdigitated input pair and mirrors, guard rings; every bench simulates it extracted
-(capacitance only). The analog core above the leaves is hand SPICE (spice/pulsdm_top.spice), with estimated
+pulsdm_integ2, pulsdm_comp, pulsdm_clkgen. Four of them are also drawn as layout, each by one Magic Tcl script
+(layout/pulsdm_<cell>.tcl, with the kit-device procedures of layout/devices.tcl; `make layout`; pictures
+docs/<block>_layout.png by `make layout-png`): integrator 1 (common-centroid Cs1/Ci1 array in a ring of
+dummies, interdigitated input pair and mirrors, guard rings), integrator 2 (Cs2, Ci2 and Cd2 of each side
+from one unit, the sides interleaved by column, halves mirror twins), the bias (constant-gm core MN2 MN2 MN1
+MN2 MN2, res_high_po bars with dummy ends, decoupling MIMs with nothing over them) and the comparator (input
+pair A B | B A, the cell mirror-symmetric). Each drawn leaf is signed off in its own configuration
+(signoff/integ1.toml, integ2.toml, bias.toml, comp.toml: drc, lvs, extraction, one row of its own). Every
+bench of signoff/pulsdm.toml simulates integrator 1 extracted (capacitance only); integrator 2, the bias and
+the comparator are still their schematics there, since extracted they would make a whole-core cycle 1.31 to
+1.43 times dearer and CI would pass its cut (signoff/pending). The analog core above the leaves is hand SPICE (spice/pulsdm_top.spice), with estimated
 wire loads between blocks; the sequencer is rtl/pulsdm_seq.sv. Benches are plain ngspice decks under
 benches/. The behavioural model (model/pulsdm_model.py: finite gain and clipping of both integrators,
 comparator offset and hysteresis, kT/C, OTA thermal and flicker noise from .noise, supply coupling, switch
-settling) takes its parameters from block simulations at each corner (benches/model_bench.py) and is compared
+settling) takes its parameters from block simulations at each corner (benches/model_bench.py running the plain decks
+of benches/model/) and is compared
 with the whole macro on transistors (benches/agreement.py); model/sndr.py is the SNDR code. The sequencer has
 a self-checking bench and a reset test (rtl/tb/, Icarus) and goes through the kit's stock OpenROAD flow
 (flow/). The datasheet is docs/datasheet.md. The plan, ports and budgets are in the project's architecture document; the specification is the
@@ -51,10 +59,11 @@ answer to each review finding, docs/corners.md the crossing corners.
 Every figure of the table comes from CI's whole sign-off on a clean clone (`bash .ci/run`); the table is
 written by docs/tables.py from that run's spec/values.csv and report.json, and the datasheet
 (docs/datasheet.md) carries the same table. Integrator 1 is the **extracted layout** (capacitance only) in
-every transistor bench; the other leaves and the top are the **schematic** (xschem leaves, hand-SPICE top
+every transistor bench of signoff/pulsdm.toml; the other leaves and the top are the **schematic** there (xschem leaves, hand-SPICE top
 with estimated wire loads), kit models, ngspice 45, reltol 1e-4 for every deck. The model rows (sndr,
 sndr_stretch, agreement) come from the **behavioural model** (model/pulsdm_model.py) with parameters from
-block simulations at the corner (benches/model_bench.py). Signoff itself writes "met on the schematic" for
+block simulations at the corner (benches/model_bench.py). The rows of the leaf configurations (last rows of
+the table) simulate the drawn leaves extracted, as each row's source says. Signoff itself writes "met on the schematic" for
 every row of signoff/pulsdm.toml, because not every leaf is drawn. Rows pending and why are in
 signoff/pending, which CI prints.
 
@@ -109,8 +118,9 @@ specification's estimate as written, 105.28 and 90.23 dB (design review DR-6; si
 On a machine of this project's kind (ngspice 45, xschem, Icarus Verilog, the sky130A kit under
 $PDK_ROOT, and the `signoff` command installed):
 
-    make run XDC=0.3      # the whole modulator at tt on a DC input of 0.3 full scale; prints the bitstream's mean
-    make test             # builds everything from source, runs pytest, then `signoff run` on signoff/integ1.toml and signoff/pulsdm.toml
+    make run XDC=0.3      # the whole modulator at tt on a DC input of 0.3 full scale (builds what it needs first;
+                          # 10 to 35 minutes on one core); prints the bitstream's mean, tracking error, current and run folder
+    make test             # builds everything from source, runs pytest, then `signoff run` on every configuration in signoff/
     make plots            # the datasheet's curves (model at the worst SNDR corner, wake-up on transistors)
     make logic; make flow # the sequencer's bench and reset test; its stock OpenROAD flow
 
@@ -122,10 +132,12 @@ KLayout, OpenROAD, Yosys, ORFS at $FLOW_HOME, signoff), and calls `make test`. `
 
 The project needs the `signoff` command (installed on this kind of machine; `signoff help`). It is the
 project's sign-off: it runs every bench of signoff/pulsdm.toml at the corners and mismatch samples of the
-locked limits, and judges each figure against the specification; signoff/integ1.toml judges the drawn
-integrator 1 (DRC in KLayout and Magic, LVS with netgen, extraction, its planted layout slip, and the
-project's own row on OTA1's gain in place). Planted faults, each a patch applied to a copy: a bias start-up
-gate on the wrong net (caught by bias_start), a layout slip in integ1 (lvs), OTA1's input pair at the kit's
+locked limits, and judges each figure against the specification; signoff/integ1.toml, integ2.toml,
+bias.toml and comp.toml each judge one drawn leaf (DRC in KLayout and Magic, LVS with netgen, extraction,
+and one row of the project's own on that block: OTA1's gain in place, OTA2's gain in place, the bias's
+start-up, the comparator's decision time at 1 mV). Planted faults, each a patch applied to a copy: a bias
+start-up gate on the wrong net, in the bias's schematic and layout script alike (caught by bias_start, in
+pulsdm.toml and in bias.toml), a layout slip in integ1 (lvs), OTA1's input pair at the kit's
 minimum size in schematic and layout alike (sndr, through the model), and a sequencer count that ends a
 cycle early (logic_bench). Its last line is the verdict, and only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is listed in

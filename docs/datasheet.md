@@ -17,8 +17,10 @@ Second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator
 The figures in this datasheet come from simulation only (ngspice 45 with the kit's models; no silicon). Each
 figure says where it comes from: the behavioural **model** (parameters from block simulations at the corner),
 the **schematic** (xschem leaves, hand-SPICE top with estimated wire loads), or the **extracted layout**
-(integrator 1, drawn in Magic, capacitance extracted). Integrator 1 is the extracted layout in every transistor
-bench; the other blocks are schematics.
+(drawn in Magic, capacitance extracted). Integrator 1 is the extracted layout in every transistor bench.
+Integrator 2, the bias and the comparator are drawn too and judged extracted in their own configurations
+(rows ota2_gain, bias_start and comp_decision below); the whole-modulator benches still simulate their
+schematics (design notes, "Cost of a clock cycle, second look"). The clock generator is not drawn yet.
 
 ## Block diagram
 
@@ -50,6 +52,13 @@ integrators integrate and the 1-bit DAC puts +-Vref on the sampling capacitors b
 bottom-plate (delayed left-plate phases).
 
 ![Integrator 1 as drawn (docs/integ1_layout.png, `make layout-png`)](integ1_layout.png)
+
+Drawn leaves (each by its own Magic Tcl script; areas from signoff's lvs of each configuration): integrator 1
+45,413 um2, integrator 2 16,022 um2, bias 17,902 um2, comparator 1,059 um2.
+
+![Integrator 2 as drawn (docs/integ2_layout.png)](integ2_layout.png)
+![Bias as drawn (docs/bias_layout.png)](bias_layout.png)
+![Comparator as drawn (docs/comp_layout.png)](comp_layout.png)
 
 ## Pins
 
@@ -195,5 +204,7 @@ model's SNDR against amplitude reads 53.9 dB at -40 dBFS, 74.0 at -20, 82.0 at -
 - Noise of the clocked circuit is an estimate: ngspice has no periodic noise analysis, and its devices are
   silent in a transient. The model takes each OTA's noise from .noise in its integrator's configuration and
   the sampling capacitors' kT/C, and says so.
-- Only integrator 1 is drawn; the other blocks are schematics with estimated wire loads.
+- Integrator 1 is drawn and extracted in every bench; integrator 2, the bias and the comparator are drawn and
+  extracted only in their own configurations; the clock generator and the macro are not drawn; the wiring
+  between blocks is an estimate.
 - Open items are listed in signoff/pending.
