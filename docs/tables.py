@@ -33,6 +33,7 @@ SOURCE = {
     "logic_bench": "RTL, Icarus",
     "logic_reset": "RTL, Icarus",
     "flow": "routed layout of the sequencer (ORFS, sky130hd), OpenSTA",
+    "comp_offset": "transistors: the comparator's schematic alone, signoff's mismatch samples",
 }
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 MBEGIN, MEND = "<!-- model:begin -->", "<!-- model:end -->"

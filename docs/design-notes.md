@@ -479,8 +479,9 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   at tt, nominal, 75.42 dB (x_eq 3.39 uV). TAIL moves with the supply too.
 - **Still open.** The twins do not match within 1 % or 0.5 fF (the list above, less SP to VBP); the
   channels need a mirrored order (each net's neighbours the twins of its twin's), as integ2 and the
-  comparator are drawn. The 40 psrr samples of the CI run of this issue are the figures after the first
-  fix (README).
+  comparator are drawn. The 40 psrr samples of the CI run of commit 9fe37ee (clean clone, after the first fix): 73.7 to 91.2 dB
+  (tt 82.8 to 91.2, ss_cold 77.5 to 87.1, ss_hot 75.9 to 84.2, ff_cold 75.8 to 88.3, ff_hot 73.7 to 83.7),
+  against 66.9 to 75.6 dB in the CI run of 520e87a; every record accepted.
 
 ## Integrator 2, the bias and the comparator drawn (layout/pulsdm_integ2.tcl, pulsdm_bias.tcl, pulsdm_comp.tcl)
 
