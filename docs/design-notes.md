@@ -560,3 +560,18 @@ CI (README).
   how long, and prints mean_y, track_error and idd_ua with its run folder; tests/test_make_run.py runs
   `make -n run` in a copy of the tracked files with no build/ and fails unless every netlist, every GDS
   that pulsdm.toml names and the sequencer are built before signoff is called.
+
+## Review of this change before the stop (2026-12-24)
+
+- Read again against the review checklist. Every configuration runs at reltol 1e-4, and no script writes a
+  schematic (integ2's estimates were taken out by a one-off hand edit of the .sch text).
+- Planted faults: the bias start-up fault patches the bias schematic and its script alike. The two integ1
+  faults are rebased on the redrawn integ1 script. Integrator 2 and the comparator have no planted fault of
+  their own: the specification asks for four in all, and all four exist and were caught in the CI run of
+  9fe37ee.
+- CI within 75 minutes is not met: 113.1 minutes (signoff/pending ci_budget). `.ci/run` was run once on a
+  clean clone of 9fe37ee. The commits after it were not run through CI again; they change docs, tables and a
+  layout refactor whose GDS was checked to be identical.
+- The duplicates left between layout scripts are each block's own floor-plan arithmetic and the scripts'
+  opening lines (output folder, load, erase). The shared dummy-MIM and label procedures moved into
+  layout/devices.tcl.
