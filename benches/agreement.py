@@ -29,7 +29,7 @@ from model.pulsdm_model import simulate  # noqa: E402
 
 NCOUNT = 256
 INPUTS = {"pos": 0.25, "neg": -0.25}
-STD_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"]
+STD_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"]
 
 
 def fail(msg):

@@ -18,11 +18,14 @@
 .subckt pulsdm_top VDD VSS INP INN VREFP VREFN CLK BIAS_EN CLK_EN INT_RST DOUT
 
 * Control buffers (kit cells, transistor level): PD = not BIAS_EN, RST = INT_RST with both senses.
-* inv_2 / inv_1: drive the PD and RST lines (gates of both OTAs' power-down and reset switches, < 100 fF).
-XPD   BIAS_EN VSS VSS VDD VDD PD   sky130_fd_sc_hd__inv_2
-XPDB  PD      VSS VSS VDD VDD PDB  sky130_fd_sc_hd__inv_2
-XRSTB INT_RST VSS VSS VDD VDD RSTB sky130_fd_sc_hd__inv_2
-XRST  RSTB    VSS VSS VDD VDD RST  sky130_fd_sc_hd__inv_2
+* inv_1: drives a PD or RST line (gates of both OTAs' power-down and reset switches and 30 fF of wire, under
+* 100 fF) with edges of about half a nanosecond; these lines move only at wake-up, reset release and power-down,
+* where no edge is timed, so the smallest inverter serves (inv_2 cost four more transistors a line in every
+* timepoint of a whole-core run; design notes, "Cost of a clock cycle, third look").
+XPD   BIAS_EN VSS VSS VDD VDD PD   sky130_fd_sc_hd__inv_1
+XPDB  PD      VSS VSS VDD VDD PDB  sky130_fd_sc_hd__inv_1
+XRSTB INT_RST VSS VSS VDD VDD RSTB sky130_fd_sc_hd__inv_1
+XRST  RSTB    VSS VSS VDD VDD RST  sky130_fd_sc_hd__inv_1
 
 * Bias: 1 uA into each integrator's IB, VOCM about VDD/2, VCMI for the OTAs' input pairs.
 XBIAS VDD VSS PD IB1 IB2 VOCM VCMI pulsdm_bias

@@ -452,6 +452,56 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   capacitance would keep the total), each shown converged (L-1) with a latch-flip count over the 40 psrr
   records. Not done in this issue.
 
+## Cost of a clock cycle, third look: a leaner clock generator (design review B-5)
+
+- **Where the cost sits, by block** (scratch copies of the same 24-cycle dc_track deck at tt, xdc = 0.3,
+  2026-12-24, run side by side in fours and eights; /work/exp, not kept). Each block was duplicated once
+  beside the real one (inputs shared, outputs to their own loads) to see what it adds; the figures move
+  by about 7 % between two identical runs in a batch, so only large shares read:
+  - the sequencer's XSPICE part (bridges, d_cosim) costs nothing to see: with PWL sources in its place,
+    54.6 and 52.1 s against 58.1 and 53.9 s, 59,400 Newton iterations against 59,815;
+  - integ1's 679 extracted wire capacitors cost about 6 %: all of them removed, 52.4 s against 55.8 s
+    (those under 0.1 fF removed: 54.5 s), the same iterations within 2 %;
+  - **the clock generator costs about half of a cycle:** with its 114 transistors replaced by ideal
+    sources at the same edge times (0.2 ns edges, DAC selects from P2D and Q by smooth B-sources), 27.5 s
+    against 56.2 s, Newton iterations 39,445 against 59,815, rejected timepoints 1,288 against 3,237 and
+    the matrix load a Newton iteration 0.47 against 0.65 ms. So both its devices and its chain of edges at
+    times no source announces (each one a step refused by the truncation check) make the cost.
+  - Seeding breakpoints 18 and 26 ns after each CLK edge (a PULSE source on a dummy node) saved 8 % of
+    the iterations; not taken, as it would tie the deck to one corner's timing.
+- **The change** (xschem/pulsdm_clkgen.sch, 114 to 90 transistors, six fewer sequential edges an edge):
+  1. no CLK buffer: CLK itself gates the latch, the clock gate's NAND and the DAC-enable reset (the NAND
+     sharpens the bench's 5 ns edge itself); CKB stays for the latch;
+  2. one slow stage a delay chain instead of two, with a larger gate capacitor (W = L = 3 um), and P1D a
+     NAND of N1B and that stage that drives the P1D line itself (P1D = N1 or N1 delayed: it rises at once
+     with P1 and falls one slow-stage delay after P1 falls), P1DB an inverter of P1D; phase 2 the same;
+  3. the DAC selects' NAND3 is the DACPB (DACNB) line itself, sized as the old driver (nfets 2.5 um in
+     series, pfets 1.68 um), and DACP (DACN) its inverter;
+  4. in pulsdm_top the four control inverters (PD, PDB, RSTB, RST) are inv_1 instead of inv_2: their lines
+     move only at wake-up, reset release and power-down (8 transistors fewer).
+- **Its budgets, clkgen_check at the five corners** (schematic, `signoff sim ... clkgen_check`, scratch
+  clone with the new netlist, 2026-12-24): non-overlap 22.1 to 22.3 ns at tt, 14.2 (ff_cold) to 36.3 ns
+  (ss_cold) over the five (limit 10 to 60); delayed-phase lag 12.7 (ff_cold) to 32.7 ns (limit at least 5);
+  DAC selects rise 0.9 to 2.1 ns after P2D; power-down current 0.19 to 0.38 nA. What it gives up: the
+  delayed phase's closing edge is now as slow as the NAND makes it from the slow stage's ramp (edge_max
+  3.4 to 7.5 ns, and P1D to P1DB skew 1.5 to 3.7 ns). That edge opens the left-plate switches after the
+  right-plate switch has already isolated the sampled charge (bottom-plate sampling), so its speed does not
+  set the charge; the architecture sets no edge budget. `make crossings` after it: docs/corners.md.
+- **Cost, side by side in a batch of eight** (2026-12-24, /work/exp/b8: three runs of the deck as on main,
+  three with the new clock generator, two with it and the inv_1 buffers, all eight at once, with four
+  other runs on the machine):
+
+  | deck | CPU time | wall time | Newton iterations | timepoints accepted / rejected |
+  |---|---|---|---|---|
+  | main (114-transistor clock generator) | 72.0 to 74.2 s | 104.5 to 107.6 s | 59,815 | 9,450 / 3,237 |
+  | new clock generator | 56.7 to 61.3 s | 86.2 to 100.4 s | 50,261 | 8,363 / 2,844 |
+  | new clock generator and inv_1 buffers | 55.6 to 56.1 s | 87.7 to 92.2 s | 50,169 | 8,411 / 2,845 |
+
+  The same 15 ones over the 24 cycles in all three, idd 25.453 against 25.468 uA. So a cycle costs about
+  0.77 of main's in CPU time (0.85 in wall time): the fourth recorded attempt at B-5's half, adopted, and
+  still short of it. What is left of the clock generator's half is its 90 devices and about 17 switching
+  nodes an edge, against 8 edge events of ideal sources.
+
 ## Integrator 1's twins (layout/pulsdm_integ1.tcl)
 
 - **What failed.** On the extracted integ1 the supply rejection sat near 71 dB at every tt sample (70.1 to
