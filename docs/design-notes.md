@@ -501,6 +501,26 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   0.77 of main's in CPU time (0.85 in wall time): the fourth recorded attempt at B-5's half, adopted, and
   still short of it. What is left of the clock generator's half is its 90 devices and about 17 switching
   nodes an edge, against 8 edge events of ideal sources.
+- **Converged (design review L-1, L-6).** integ1_psrr at tt, nominal (no mismatch), integ1 extracted, with the
+  new clock generator (control inverters still inv_2 in this pair; those lines do not move in the record),
+  2026-12-24, scratch copies of the run folder that `signoff sim` wrote (/work/exp/ck, not kept): the decks'
+  setting (reltol 1e-4, chgtol 1e-13) 82.01 dB, |X_eq(1 kHz)| 1.586 uV, x_eq mean -0.0049 mV, spread
+  0.0292 mV (423 s); reltol 1e-5 with the default chgtol 83.92 dB, 1.274 uV, -0.0047 mV, 0.0315 mV
+  (1,226 s). The 1 kHz term lies 0.31 uV from the 1e-5 run (L-6 allows 3.5 uV), the mean 0.0003 mV (L-1:
+  0.05 mV) and the spread 7 % under it (L-1: 10 %). Main's clock generator gave 82.4 dB and 1.51 uV at the
+  same point (design notes, "Integrator 1's twins"). Two mismatch samples at tt with it: 94.7 and 79.5 dB
+  (CI of 9fe37ee: 91.1 and 83.1 dB for the same seeds).
+- **Old against new, clkgen_check at tt** (schematic, side by side): non-overlap 24.5 against 22.1 ns, lag
+  23.0 against 20.0 ns, complement skew 0.40 against 2.23 ns, slowest edge 1.76 against 4.89 ns, DAC
+  select 0.82 against 1.3 ns after P2D, supply current 1.00 against 1.00 uA.
+- **The drawn leaves extracted, again** (the same deck with the new clock generator and inv_1 buffers, two
+  runs each side by side, 2026-12-24, /work/exp/ext): integ2, the bias and the comparator extracted
+  (capacitance only; 846, 266 and 199 capacitors, 93, 32 and 30 MOSFETs) 61.1 and 62.4 s CPU against 50.6
+  and 52.9 s with their schematics (1.18 times; Newton iterations 50,964 against 50,169), the same ones and
+  idd within 0.001 uA. With every drawn leaf extracted a cycle would cost about 0.85 of main's. They stay
+  schematics in pulsdm.toml for this issue's CI run, whose budget matters first: the CI run of the last
+  stop (commit 9fe37ee plus documentation) did not finish within CI's 120 minutes on CI's own machine,
+  though it took 113.1 minutes on this one (signoff/pending extracted_leaves_in_core).
 
 ## Integrator 1's twins (layout/pulsdm_integ1.tcl)
 
