@@ -12,7 +12,7 @@ Second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator
 | SNDR target | 78 dB over 0.5 Hz to 500 Hz at a -6 dBFS tone (the specification) |
 | Noise transfer | NTF(z) = (1 - z^-1)^2, STF(z) = z^-2 (Boser-Wooley loop, a1 = 0.2, a2 = 0.5, b = 0.4) |
 | Supply | 1.62 V to 1.98 V, -10 C to 70 C |
-| Wake-up | EN (and RST_N) high to READY in 2 + 8 CLK cycles (39 us at 256 kHz by count); 36.65 us measured at every corner on transistors, integ1 extracted (wakeup, CI run of commit 9fe37ee) |
+| Wake-up | EN (and RST_N) high to READY in 2 + 8 CLK cycles (39 us at 256 kHz by count); 36.65 us measured at every corner on transistors, integ1 extracted (wakeup, CI run of commit 7c1b888) |
 
 The figures in this datasheet come from simulation only (ngspice 45 with the kit's models; no silicon). Each
 figure says where it comes from: the behavioural **model** (parameters from block simulations at the corner),
@@ -20,7 +20,8 @@ the **schematic** (xschem leaves, hand-SPICE top with estimated wire loads), or 
 (drawn in Magic, capacitance extracted). Integrator 1 is the extracted layout in every transistor bench.
 Integrator 2, the bias and the comparator are drawn too and judged extracted in their own configurations
 (rows ota2_gain, bias_start and comp_decision below); the whole-modulator benches still simulate their
-schematics (design notes, "Cost of a clock cycle, second look"). The clock generator is not drawn yet.
+schematics (design notes, "Cost of a clock cycle, second look" and "third look"). The clock generator is not
+drawn yet; its schematic was made lean for simulation run time (90 transistors).
 
 ## Block diagram
 
@@ -115,7 +116,7 @@ integrators are held in reset, and READY falls. Every gate input then sits at a 
 the clock gate are enabled, and the integrators are held in reset for N = 8 counted CLK cycles (the summing
 nodes tied to VCMI, the outputs shorted), then READY rises and DOUT is valid. Any fall of RST_N or EN during
 the count restarts it from power-down; no release shortens it. The wake-up time is 2 + 8 cycles of CLK after
-the release (39 us at 256 kHz by count, plus up to one cycle for the first edge; the wakeup bench measures 36.65 us from EN to READY at every corner, transistors with integ1 extracted, CI run of commit 9fe37ee).
+the release (39 us at 256 kHz by count, plus up to one cycle for the first edge; the wakeup bench measures 36.65 us from EN to READY at every corner, transistors with integ1 extracted, CI run of commit 7c1b888).
 
 ## Results
 
@@ -125,20 +126,20 @@ transistor rows from the whole macro or the block in place. Pending rows and the
 signoff/pending.
 
 <!-- results:begin -->
-Figures of the CI run of commit 9fe37ee on a clean clone (2026-12-24, 113.1 minutes): signoff/pulsdm.toml ended SIGNOFF PASS; signoff/integ1.toml SIGNOFF PASS, signoff/integ2.toml SIGNOFF PASS, signoff/bias.toml SIGNOFF PASS, signoff/comp.toml SIGNOFF PASS. Written by docs/tables.py from those runs' spec/values.csv and report.json.
+Figures of the CI run of commit 7c1b888 on a clean clone (2026-12-24, 82.9 minutes): signoff/pulsdm.toml ended SIGNOFF PASS; signoff/integ1.toml SIGNOFF PASS, signoff/integ2.toml SIGNOFF PASS, signoff/bias.toml SIGNOFF PASS, signoff/comp.toml SIGNOFF PASS. Written by docs/tables.py from those runs' spec/values.csv and report.json.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from | state |
 |---|---|---|---|---|---|---|---|---|
 | sndr: SNDR, 0.5 Hz to 500 Hz, -6 dBFS tone, OSR 256, model with parameters from the extracted blocks | >= 78 dB | 88.34 | 88.71 | 88.14 | 88.57 | 87.88 | model; parameters from block simulations at the corner (integ1 extracted, others schematic) | met |
 | ota1_gain: First OTA DC gain with its integrator load, extracted | >= 60 dB | 76.49 | 75.4 | 76.11 | 76.83 | 77.29 | transistors: integ1 extracted (C), other leaves schematic | met |
-| integ1_psrr: First integrator supply rejection, input-referred, 20 mV 1 kHz VDD ripple over 256 cycles, extracted, with mismatch | >= 55 dB | 82.77 to 91.22 (8 samples) | 77.45 to 87.05 (8 samples) | 75.86 to 84.2 (8 samples) | 75.83 to 88.32 (8 samples) | 73.68 to 83.66 (8 samples) | transistors: integ1 extracted (C), other leaves schematic | met |
-| idd_active: Active supply current from VDD, 1.8 V, 256 kHz, typical, transistors | <= 80 uA | 25.45 |  |  |  |  | transistors: integ1 extracted (C), other leaves schematic | met |
-| ipd: Power-down current from VDD at 70 C, analog blocks, transistors, entered by EN, clock running or stopped | <= 200 nA | 5.361 | 7.886 | 7.886 | 6.554 | 6.554 | transistors: integ1 extracted (C), other leaves schematic | met |
+| integ1_psrr: First integrator supply rejection, input-referred, 20 mV 1 kHz VDD ripple over 256 cycles, extracted, with mismatch | >= 55 dB | 77.69 to 88.57 (8 samples) | 75.83 to 86.21 (8 samples) | 77.29 to 92.12 (8 samples) | 71.25 to 96.84 (8 samples) | 71.85 to 84.31 (8 samples) | transistors: integ1 extracted (C), other leaves schematic | met |
+| idd_active: Active supply current from VDD, 1.8 V, 256 kHz, typical, transistors | <= 80 uA | 25.46 |  |  |  |  | transistors: integ1 extracted (C), other leaves schematic | met |
+| ipd: Power-down current from VDD at 70 C, analog blocks, transistors, entered by EN, clock running or stopped | <= 200 nA | 1.145 | 0.9709 | 0.9709 | 2.315 | 2.315 | transistors: integ1 extracted (C), other leaves schematic | met |
 | wakeup: Wake-up from enable to ready, counted reset included, transistors with the sequencer | <= 60 us | 36.65 | 36.65 | 36.65 | 36.65 | 36.65 | transistors: integ1 extracted (C), other leaves schematic | met |
-| wakeup_bias: Bias current at ready against its final value, transistors | <= 2 % | 0.00119 | 0.001145 | 0.0008636 | 0.001595 | 0.001319 | transistors: integ1 extracted (C), other leaves schematic | met |
-| agreement: Ones density over 256 cycles from reset, DC inputs of +-0.25 full scale: model against transistors | <= 0.02 | 0 | 0 | 0 | 0 | 0.003906 | model against transistors: integ1 extracted (C), other leaves schematic | met |
+| wakeup_bias: Bias current at ready against its final value, transistors | <= 2 % | 0.00109 | 0.001145 | 0.0008323 | 0.001501 | 0.001241 | transistors: integ1 extracted (C), other leaves schematic | met |
+| agreement: Ones density over 256 cycles from reset, DC inputs of +-0.25 full scale: model against transistors | <= 0.02 | 0 | 0 | 0 | 0.003906 | 0 | model against transistors: integ1 extracted (C), other leaves schematic | met |
 | function_tt: Bitstream mean against DC input from reset, whole modulator on transistors, in full-scale units | <= 0.01 | 0.002344 (xdc=-0.6), 0.0007813 (xdc=-0.3), 0 (xdc=0), 0.0007813 (xdc=0.3), 0.002344 (xdc=0.6) |  |  |  |  | transistors: integ1 extracted (C), other leaves schematic | met |
-| function: Bitstream mean against DC input from reset, whole modulator on transistors, every corner, in full-scale units | <= 0.02 | 0 (xdc=-0.5), 0 (xdc=0.5) | 0 (xdc=-0.5), 0.003906 (xdc=0.5) | 0.003906 (xdc=-0.5), 0.003906 (xdc=0.5) | 0 (xdc=-0.5), 0.003906 (xdc=0.5) | 0.003906 (xdc=-0.5), 0 (xdc=0.5) | transistors: integ1 extracted (C), other leaves schematic | met |
+| function: Bitstream mean against DC input from reset, whole modulator on transistors, every corner, in full-scale units | <= 0.02 | 0 (xdc=-0.5), 0.003906 (xdc=0.5) | 0 (xdc=-0.5), 0.003906 (xdc=0.5) | 0.003906 (xdc=-0.5), 0 (xdc=0.5) | 0.003906 (xdc=-0.5), 0.003906 (xdc=0.5) | 0 (xdc=-0.5), 0 (xdc=0.5) | transistors: integ1 extracted (C), other leaves schematic | met |
 | ota1_pm: First OTA differential loop phase margin, worse of its sampling and integrating configurations | >= 60 deg | 76.35 | 76.35 | 76.35 | 73.73 | 76.35 | transistors: integ1 extracted (C), other leaves schematic | met |
 | ota1_cm_pm: First OTA common-mode feedback loop phase margin, worst of its sampling, integrating and reset configurations | >= 45 deg | 72.27 | 70.46 | 70.84 | 72.66 | 73.65 | transistors: integ1 extracted (C), other leaves schematic | met |
 | ota2_pm: Second OTA differential loop phase margin, worse of its sampling and integrating configurations | >= 60 deg | 76.35 | 76.35 | 76.35 | 76.35 | 76.35 | transistors: integ1 extracted (C), other leaves schematic | met |
@@ -150,10 +151,10 @@ Figures of the CI run of commit 9fe37ee on a clean clone (2026-12-24, 113.1 minu
 | flow_hold: Sequencer after the stock OpenROAD flow: worst hold slack over slow and fast corners, 5% derate | >= 0 ns | 0.1507 |  |  |  |  | routed layout of the sequencer (ORFS, sky130hd), OpenSTA | met |
 | flow_violations: Sequencer after the stock OpenROAD flow: routing violations | <= 0 | 0 |  |  |  |  | routed layout of the sequencer (ORFS, sky130hd), OpenSTA | met |
 | sndr_stretch: Stretch: SNDR at -6 dBFS, model with extracted parameters | >= 84 dB (stretch) | 88.34 | 88.71 | 88.14 | 88.57 | 87.88 | model; parameters from block simulations at the corner (integ1 extracted, others schematic) | not run |
-| ipd_stretch: Stretch: power-down current from VDD at 70 C | <= 50 nA (stretch) | 5.361 | 7.886 | 7.886 | 6.554 | 6.554 | transistors: integ1 extracted (C), other leaves schematic | not run |
+| ipd_stretch: Stretch: power-down current from VDD at 70 C | <= 50 nA (stretch) | 1.145 | 0.9709 | 0.9709 | 2.315 | 2.315 | transistors: integ1 extracted (C), other leaves schematic | not run |
 | switch_ron: Project budget (design review DR-5): input and DAC transmission-gate on-resistance over 0.3 to 1.5 V, every corner | <= 20 kohm | 4.537 | 12.38 | 8.404 | 2.822 | 3.016 | transistors: integ1 extracted (C), other leaves schematic | met |
 | ota1_gain_swing: Project budget (design review DR-9): lowest incremental OTA1 gain over +-0.40 V single-ended around its actual output CM | >= 60 dB | 73.92 | 71.69 | 64.21 | 75.72 | 75.18 | transistors: integ1 extracted (C), other leaves schematic | met |
-| pd_clk_stopped_high: Project row (second review, case 1): power-down current when CLK stops high before EN falls | <= 200 nA | 0.5588 | 0.4156 | 0.4156 | 1.169 | 1.169 | transistors: integ1 extracted (C), other leaves schematic | met |
+| pd_clk_stopped_high: Project row (second review, case 1): power-down current when CLK stops high before EN falls | <= 200 nA | 0.5262 | 0.4052 | 0.4052 | 1.039 | 1.039 | transistors: integ1 extracted (C), other leaves schematic | met |
 | comp_offset: Project row (design review B-3): comparator offset magnitude of each mismatch sample, within the 3 sigma budget the model assumes (sigma <= 15 mV) | <= 45 mV | 0 to 8 (8 samples) | 0 to 6 (8 samples) |  |  |  | transistors: the comparator's schematic alone, signoff's mismatch samples | met |
 | ota1_gain (signoff/integ1.toml): project's own row: OTA1 DC gain on the extracted integ1, loaded as in the modulator | >= 60 dB | 76.49 | 75.39 | 76.11 | 76.83 | 77.29 | integ1, integ2 and the bias extracted (C) in its bench | met |
 | ota2_gain (signoff/integ2.toml): project's own row: OTA2 DC gain on the extracted integ2 in place, loaded by the drawn comparator (limit 60 dB as OTA1's) | >= 60 dB | 70.29 | 69.44 | 70.36 | 69.59 | 70.72 | integ2, the comparator and the bias extracted (C) in its bench | met |
@@ -167,7 +168,7 @@ The behavioural model (model/pulsdm_model.py) takes these from block simulations
 (benches/model_bench.py); OTA noise and kT/C are estimates (ngspice has no periodic noise analysis).
 
 <!-- model:begin -->
-Parameters printed by the model bench in the CI run of commit 9fe37ee on a clean clone (2026-12-24, 113.1 minutes) (block simulations at each corner; integ1 extracted, the other blocks schematic). Written by docs/tables.py from the bench's logs.
+Parameters printed by the model bench in the CI run of commit 7c1b888 on a clean clone (2026-12-24, 82.9 minutes) (block simulations at each corner; integ1 extracted, the other blocks schematic). Written by docs/tables.py from the bench's logs.
 
 | parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|

@@ -521,6 +521,10 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   schematics in pulsdm.toml for this issue's CI run, whose budget matters first: the CI run of the last
   stop (commit 9fe37ee plus documentation) did not finish within CI's 120 minutes on CI's own machine,
   though it took 113.1 minutes on this one (signoff/pending extracted_leaves_in_core).
+- **CI with it** (commit 7c1b888, clean clone, this session's machine, 2026-12-24): 82.9 minutes against
+  113.1 for 9fe37ee; pulsdm.toml's rows 4,684 s against 6,522 s; integ1_psrr runs 373 to 511 s each against
+  456 to 740 s; dc_track runs 676 to 1,164 s. Every configuration SIGNOFF PASS, all faults caught, all 40
+  psrr records accepted (71.2 to 96.8 dB). Over the 75-minute budget still (signoff/pending ci_budget).
 
 ## Integrator 1's twins (layout/pulsdm_integ1.tcl)
 
