@@ -19,7 +19,7 @@
 
 * Control buffers (kit cells, transistor level): PD = not BIAS_EN, RST = INT_RST with both senses.
 * inv_1: drives a PD or RST line (gates of both OTAs' power-down and reset switches and 30 fF of wire, under
-* 100 fF) with edges of about half a nanosecond; these lines move only at wake-up, reset release and power-down,
+* 100 fF) with edges of an estimated half nanosecond (not measured); these lines move only at wake-up, reset release and power-down,
 * where no edge is timed, so the smallest inverter serves (inv_2 cost four more transistors a line in every
 * timepoint of a whole-core run; design notes, "Cost of a clock cycle, third look").
 XPD   BIAS_EN VSS VSS VDD VDD PD   sky130_fd_sc_hd__inv_1

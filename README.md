@@ -44,7 +44,9 @@ bench of signoff/pulsdm.toml simulates integrator 1 extracted (capacitance only)
 the comparator are still their schematics there: extracted they would make a whole-core cycle 1.18 times
 dearer, and CI's own run of the last stop did not finish within its 120 minutes (signoff/pending). The clock
 generator was made lean for run time (90 transistors, one slow stage a delay chain; design notes, "Cost of a
-clock cycle, third look"): a whole-core cycle now costs about 0.77 of what it cost before in CPU time. The analog core above the leaves is hand SPICE (spice/pulsdm_top.spice), with estimated
+clock cycle, third look"): a whole-core cycle now costs about 0.77 of what it cost before in CPU time
+(scratch 24-cycle dc_track runs at tt, eight side by side, integ1 extracted and the other leaves schematic,
+2026-12-24). The analog core above the leaves is hand SPICE (spice/pulsdm_top.spice), with estimated
 wire loads between blocks; the sequencer is rtl/pulsdm_seq.sv. Benches are plain ngspice decks under
 benches/. The behavioural model (model/pulsdm_model.py: finite gain and clipping of both integrators,
 comparator offset and hysteresis, kT/C, OTA thermal and flicker noise from .noise, supply coupling, switch

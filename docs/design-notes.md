@@ -525,6 +525,10 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   113.1 for 9fe37ee; pulsdm.toml's rows 4,684 s against 6,522 s; integ1_psrr runs 373 to 511 s each against
   456 to 740 s; dc_track runs 676 to 1,164 s. Every configuration SIGNOFF PASS, all faults caught, all 40
   psrr records accepted (71.2 to 96.8 dB). Over the 75-minute budget still (signoff/pending ci_budget).
+  Power-down current fell with it: ipd 0.97 to 2.3 nA at 70 C over the five corners (transistors, integ1
+  extracted, the rest schematic) against 5.4 to 7.9 nA in the run of 9fe37ee, as 24 clock-generator
+  transistors and four inverters' second fingers, all leaking at 70 C, are gone; pd_clk_stopped_high 0.41 to
+  1.04 nA against 0.42 to 1.17 nA. Not traced device by device.
 
 ## Integrator 1's twins (layout/pulsdm_integ1.tcl)
 

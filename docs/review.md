@@ -14,10 +14,10 @@ README's results table with the run that made them.
 | DR-4 reset across Ci turned the input pair off | reset ties summing nodes to VCMI, shorts OUTP to OUTN | integrators' reset switches; summing-node CM after release (run named in the README) | met: wakeup prints sum_cm_error_mv, integrator 1 summing-node CM against VCMI at the end of the first phase 1 after release: 0.47 to 1.56 mV at the five corners (wakeup, CI run of commit 4d682e9, integ1 extracted) |
 | DR-5 standard-Vt transmission gates stop conducting at ss_cold | lvt gates, Ron sweep, model term | benches/switch_ron.sp (project row switch_ron, 20 kohm, every corner); the model bench's ron deck gives Ron against voltage for the input, DAC and plate switches, and the model applies exp(-t/(Ron C)) to each sampled plate | met: ron_max_kohm at most 12.4 kohm at ss_cold (switch_ron, CI run of commit 520e87a; integ1's gates extracted, integ2's schematic); in the model the largest settling error is 3e-47 or less at every corner (model bench, scratch runs 2026-12-24), no effect on sndr |
 | DR-6 the SNR estimate is 6 dB optimistic at b = 1 | SNDR code prints both forms; miss listed | tests/test_sndr.py, first test: the ideal loop (model/ideal.py) at -10 dBFS, 2^20 samples, Hann, against the estimate as written and the reference's exact form; kept as a listed miss (xfail, signoff/pending sndr_estimate_test) | open, as planned: ideal loop 97.92 dB against 105.28 dB written (exact form 99.26) at OSR 256, and 83.13 against 90.23 (84.21) at OSR 128: misses of 7.36 and 7.10 dB against the 4 allowed (pytest in the CI run of commit 520e87a) |
-| DR-7 power-down needed a running clock; release not synchronised | asynchronous entry, synchronised release, latched CLK gate | rtl/pulsdm_seq.sv; benches/powerdown.sp (CLK running, stopped high, stopped low); rtl/tb/pulsdm_seq_tb.sv (row logic_bench): RST_N or EN dropped and raised at every cycle of the synchroniser and the count, at 12 places a cycle, never shortening the count; planted early count caught | met: ipd 4.8 to 6.8 nA at 70 C over the five corners (powerdown); logic_bench failures 0 of about 3.7 million checks at N = 8, 3 and 12 (CI run of commit 520e87a; figures in the README) |
+| DR-7 power-down needed a running clock; release not synchronised | asynchronous entry, synchronised release, latched CLK gate | rtl/pulsdm_seq.sv; benches/powerdown.sp (CLK running, stopped high, stopped low); rtl/tb/pulsdm_seq_tb.sv (row logic_bench): RST_N or EN dropped and raised at every cycle of the synchroniser and the count, at 12 places a cycle, never shortening the count; planted early count caught | met: ipd 0.97 to 2.3 nA at 70 C over the five corners (powerdown, transistors, integ1 extracted, CI run of commit 7c1b888; 4.8 to 6.8 nA in that of 520e87a before the lean clock generator); logic_bench failures 0 of about 3.7 million checks at N = 8, 3 and 12 (CI run of commit 520e87a; 106,787 failures with the planted early count in that of 7c1b888) |
 | DR-8 READY could rise on an unsettled modulator | 2 + N cycles cover bias, VOCM, VCMI, output CMs | benches/wakeup.sp prints wake_us, bias_error_pct, cm_error_mv | met: wake_us 36.65, bias_error_pct <= 0.0015, cm_error_mv <= 9.5 at the five corners (wakeup, CI run of commit 4d682e9, integ1 extracted) |
 | DR-9 swing budget ignored the CM allowance | gain >= 60 dB over +-0.40 V around the actual CM | benches/ota1_gain.sp prints gain_swing_db beside dc_gain_db | met: gain_swing_db 64.2 (ss_hot) to 75.7 dB over the five corners (ota1_gain, CI run of commit 4d682e9, integ1 extracted; project row ota1_gain_swing) |
-| R2-1 power-down with CLK already stopped high left the comparator strobed | PD overrides the latched clock enable; bench stops CLK high before EN falls | pulsdm_clkgen (PD clears the enable latch asynchronously, CLKC low); benches/powerdown.sp case A (project row pd_clk_stopped_high) | met: ipd_stop_high_na 0.43 to 1.18 nA at 70 C over the five corners (powerdown case A, CI run of commit 4d682e9, integ1 extracted) |
+| R2-1 power-down with CLK already stopped high left the comparator strobed | PD overrides the latched clock enable; bench stops CLK high before EN falls | pulsdm_clkgen (PD clears the enable latch asynchronously, CLKC low); benches/powerdown.sp case A (project row pd_clk_stopped_high) | met: ipd_stop_high_na 0.41 to 1.04 nA at 70 C over the five corners (powerdown case A, CI run of commit 7c1b888, integ1 extracted, the lean clock generator; 0.43 to 1.18 nA in that of 4d682e9) |
 | L-1 whole-core figures measured the simulator | reltol 1e-4 or tighter on every deck with a floating node, shown converged against 1e-5 | signoff/pulsdm.toml [spice] options = "reltol=1e-4" for every deck; scratch runs D (1e-4) and E (1e-5) of the dc_track deck and the integ1_psrr deck at both tolerances (design notes, "Converged tolerance") | met: kick on v1 across phase 1 at most 2.2 uV (bound 10 uV), x_eq mean 0.006 mV apart (bound 0.05 mV), spread 6 % apart (bound 10 %) (scratch runs D and E at tt, schematic) |
 | L-2 integ1_psrr read near 0 dB under mismatch | converged tolerance; instants from the phases with 50 ns margin; x_eq arithmetic in a post script with tests | benches/integ1_psrr.sp (instants 100 to 110 ns before each P1 fall), benches/psrr_post.py, tests/test_psrr_post.py (20 cases) | met: no sample reads under 55 dB; all 40 records accepted, 66.9 to 75.6 dB on the extracted integ1 (CI run of commit 29e3f1b); the rare solver flip of the comparator latch is refused by the post script, not hidden (design notes, "Latch flips in the solver") |
 | L-3 leaf schematics written by a program | .sch files are the sources, drawn by hand, each redraw proven equal by netgen | xschem/gen removed; all five leaves drawn by hand (pulsdm_comp, pulsdm_bias, pulsdm_integ1, then pulsdm_integ2 and pulsdm_clkgen), each netlist proven equal to the previous one by netgen ("Circuits match uniquely") and by sorted netlist lines; each picture rendered and looked at (design notes, "Schematics drawn by hand") | met |
