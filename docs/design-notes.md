@@ -653,3 +653,18 @@ CI (README).
 - The duplicates left between layout scripts are each block's own floor-plan arithmetic and the scripts'
   opening lines (output folder, load, erase). The shared dummy-MIM and label procedures moved into
   layout/devices.tcl.
+
+## Review of the lean clock generator's change before the stop (2026-12-24)
+
+- Read: the whole change since commit 5f54ae3, the pending list, the review table against the design review's
+  findings (DR-1 to DR-9, R2-1, L-1 to L-8, B-1 to B-5, each with a row), the clock generator's schematic (each
+  of its 90 devices has a comment with its reason, checked by a script against the .sch), the planted faults
+  (the bias and integ1 patches edit schematic and script alike; the integ1 slip is a layout-only slip by
+  nature; no fault is planted in integ2 or the comparator, whose own configurations carry none).
+- Mended: the inv_1 edge time in pulsdm_top was stated as if measured (now marked as an estimate); the
+  README's cycle-cost figure now names its runs; the power-down current's drop is noted above; DR-7 and R2-1
+  rows now quote the CI run of 7c1b888.
+- Not met, and listed in signoff/pending: CI within 75 minutes (82.9 minutes for 7c1b888 on this session's
+  machine), the cycle at half, the drawn leaves extracted in pulsdm.toml, integ1's twins, the clock
+  generator's layout and the macro. Commits after 7c1b888 change documentation and one comment line in
+  pulsdm_top; CI was not run again on them.
