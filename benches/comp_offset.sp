@@ -1,14 +1,14 @@
 pulsdm_comp offset: input threshold from a slow ramp up and down, one mismatch sample a run
 * Bench for the project's row comp_offset (design review B-3): signoff draws the mismatch samples (8 at tt
 * and at ss_cold, fixed seeds), one a run; the row holds each sample's |offset| within the budget's 3 sigma,
-* 45 mV (architecture, Budgets: offset sigma <= 15 mV). The circuit of comp_check's coarse ramp (X3) alone:
+* 45 mV (architecture, Budgets: offset sigma <= 15 mV). A coarse ramp:
 * differential input -60 mV to +60 mV and back, 2 mV a strobe at a 10 MHz strobe (CLKC through two kit-device
 * inverters, as the clock generator drives it), inputs through 1 kohm with 0.5 pF a side (OTA2's output and
 * Ci2), Q and QB loaded with 20 fF. Threshold up = ramp at the strobe where Q first rises, less half a step;
 * threshold down = ramp where Q falls, plus half a step; offset = their mean, hysteresis = their difference.
 * The 10 MHz strobe leaves 50 ns of precharge instead of 1.9 us, so memory is overstated, not hidden.
 * A threshold outside +-60 mV leaves its measure failed and the run voided: the row then fails.
-* The latch needs small steps to resolve a small input: reltol 1e-4 and a 0.2 ns step limit (comp_check).
+* The latch needs small steps to resolve a small input: reltol 1e-4 and a 0.2 ns step limit (comp_decision).
 
 .param vcm={vdd/2}
 .options reltol=1e-4

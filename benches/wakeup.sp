@@ -2,9 +2,12 @@
 *
 * The macro sits in power-down (EN low) with VDD up and CLK running; EN rises at 20 us.
 *   wake_us        = time from EN crossing VDD/2 to READY crossing VDD/2 (synchroniser + N counted cycles)
-*   bias_error_pct = |I(IB1) at READY - I(IB1) 200 us later| / I(IB1) 200 us later, in %, where I(IB1) is
-*                    the drain current of the bias's IB1 output device (xbias.xmpo1), the current that
-*                    integrator 1's OTA mirrors
+*   bias_error_pct = |I at READY - I 200 us later| / I 200 us later, in %, where I is the bias core's current:
+*                    the current of its resistor RB (VR to VSS), read as V(VR), which RB turns into I; the
+*                    output devices that feed IB1 and IB2 mirror it 1:1. A net, not a device, is read, so the
+*                    reading holds on the extracted bias, whose devices are renumbered.
+*   ib1_node_error_mv = |V(IB1) at READY - V(IB1) 200 us later|: the mirror's output node, which sets the
+*                    output device's drain voltage, settled too (printed, not a row)
 *   cm_error_mv    = the worst at READY of: VOCM and VCMI against their values 200 us later, and each OTA's
 *                    output common mode against VOCM 200 us later (their outputs are shorted in reset, so
 *                    the CM is what the CMFB set during the counted reset)
@@ -48,7 +51,7 @@ XLR ready 0 0 vddl vddl ready_l sky130_fd_sc_hd__inv_1
 * "Device bypass").
 .options method=gear xtrtol=7 klu chgtol=1e-13
 .save v(en) v(ready) v(xm.xcore.vocm) v(xm.xcore.vcmi) v(xm.xcore.outp1) v(xm.xcore.outn1)
-+ v(xm.xcore.outp2) v(xm.xcore.outn2) @m.xm.xcore.xbias.xmpo1.msky130_fd_pr__pfet_01v8[id]
++ v(xm.xcore.outp2) v(xm.xcore.outn2) v(xm.xcore.xbias.vr) v(xm.xcore.ib1)
 + v(xm.xcore.xint1.sp) v(xm.xcore.xint1.sn)
 * tstop: the final values are read 200 us after READY (56.66 us: EN rises at 20 us), at 256.66 us; 3 us of margin.
 .tran 100n 260u 0 1u
@@ -56,14 +59,15 @@ XLR ready 0 0 vddl vddl ready_l sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 run
-let ib1 = @m.xm.xcore.xbias.xmpo1.msky130_fd_pr__pfet_01v8[id]
 let cm1 = (v(xm.xcore.outp1) + v(xm.xcore.outn1))/2
 let cm2 = (v(xm.xcore.outp2) + v(xm.xcore.outn2))/2
 meas tran ten when v(en)=0.9 rise=1
 meas tran tready when v(ready)=0.9 rise=1
 let tfin = tready + 200e-6
-meas tran ib_r find ib1 at=$&tready
-meas tran ib_f find ib1 at=$&tfin
+meas tran vr_r find v(xm.xcore.xbias.vr) at=$&tready
+meas tran vr_f find v(xm.xcore.xbias.vr) at=$&tfin
+meas tran vib1_r find v(xm.xcore.ib1) at=$&tready
+meas tran vib1_f find v(xm.xcore.ib1) at=$&tfin
 meas tran vocm_r find v(xm.xcore.vocm) at=$&tready
 meas tran vocm_f find v(xm.xcore.vocm) at=$&tfin
 meas tran vcmi_r find v(xm.xcore.vcmi) at=$&tready
@@ -78,14 +82,14 @@ let sumcm = (v(xm.xcore.xint1.sp) + v(xm.xcore.xint1.sn))/2 - v(xm.xcore.vcmi)
 meas tran sumcm_r find sumcm at=$&tsum
 let sum_cm_error_mv = 1000*abs(sumcm_r)
 let wake_us = (tready - ten)*1e6
-let bias_error_pct = 100*abs(ib_r - ib_f)/abs(ib_f)
+let bias_error_pct = 100*abs(vr_r - vr_f)/abs(vr_f)
 let e_vocm = 1000*abs(vocm_r - vocm_f)
 let e_vcmi = 1000*abs(vcmi_r - vcmi_f)
 let e_cm1 = 1000*abs(cm1_r - vocm_f)
 let e_cm2 = 1000*abs(cm2_r - vocm_f)
 let cm_error_mv = max(max(e_vocm, e_vcmi), max(e_cm1, e_cm2))
-let ib1_ua = abs(ib_f)*1e6
-echo "ib1_final_ua = $&ib1_ua"
+let e_ib1 = 1000*abs(vib1_r - vib1_f)
+echo "ib1_node_error_mv = $&e_ib1"
 echo "vocm_error_mv = $&e_vocm"
 echo "vcmi_error_mv = $&e_vcmi"
 echo "cm1_error_mv = $&e_cm1"
@@ -95,9 +99,9 @@ echo "wake_us = $&wake_us"
 echo "bias_error_pct = $&bias_error_pct"
 echo "cm_error_mv = $&cm_error_mv"
 * The waveform for the datasheet's wake-up plot (docs/plots.py, `make plots`), written in this run's folder.
-let ib1_ua_t = abs(ib1)*1e6
+let bias_pct_t = 100*v(xm.xcore.xbias.vr)/vr_f
 set wr_vecnames
 set wr_singlescale
-wrdata wakeup_wave.txt v(en) v(ready) ib1_ua_t v(xm.xcore.vocm) v(xm.xcore.vcmi) cm1 cm2
+wrdata wakeup_wave.txt v(en) v(ready) bias_pct_t v(xm.xcore.vocm) v(xm.xcore.vcmi) cm1 cm2
 .endc
 .end

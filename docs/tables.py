@@ -19,7 +19,21 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-TRANSISTORS = "transistors: integ1 extracted (C), other leaves schematic"
+
+
+def views():
+    """What signoff/pulsdm.toml simulates: its drawn leaves (a [[cell]] with a layout) extracted, the rest schematic."""
+    conf = tomllib.loads((ROOT / "signoff" / "pulsdm.toml").read_text())
+    short = lambda c: c.removeprefix("pulsdm_")
+    drawn = [short(c["name"]) for c in conf.get("cell", []) if c.get("layout")]
+    rest = [short(c) for c in conf["library"]["cells"] if short(c) not in drawn]
+    text = ", ".join(drawn) + " extracted (C)" if drawn else "no leaf extracted"
+    text += ", " + ", ".join(rest) + " schematic" if rest else ""
+    return text + "; wiring between leaves estimated (pulsdm_top)"
+
+
+VIEWS = views()
+TRANSISTORS = "transistors: " + VIEWS
 # each drawn leaf's own configuration, and what its bench simulates
 LEAVES = {
     "integ1": "integ1, integ2 and the bias extracted (C) in its bench",
@@ -28,7 +42,7 @@ LEAVES = {
     "comp": "the comparator extracted (C)",
 }
 SOURCE = {
-    "model": "model; parameters from block simulations at the corner (integ1 extracted, others schematic)",
+    "model": "model; parameters from block simulations at the corner (" + VIEWS + ")",
     "agreement": "model against " + TRANSISTORS,
     "logic_bench": "RTL, Icarus",
     "logic_reset": "RTL, Icarus",
@@ -142,8 +156,8 @@ def model_table(run, label):
         if not log.is_file():
             sys.exit(f"tables: {log} is missing: the model bench did not run at {c}")
         printed[c] = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", log.read_text(), re.M))
-    lines = [f"Parameters printed by the model bench in {label} (block simulations at each corner; integ1 extracted, "
-             "the other blocks schematic). Written by docs/tables.py from the bench's logs.", "",
+    lines = [f"Parameters printed by the model bench in {label} (block simulations at each corner; " + VIEWS +
+             "). Written by docs/tables.py from the bench's logs.", "",
              "| parameter | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for name, what in MODEL_ROWS:
         lines.append(f"| {what} | " + " | ".join(fmt(float(printed[c][name])) if name in printed[c] else "not printed"

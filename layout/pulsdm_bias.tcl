@@ -254,11 +254,14 @@ foreach key [array names TR] {
     R m2 [expr {[lindex $xs 0]-0.2}] [expr {$t-0.16}] [expr {[lindex $xs end]+0.2}] [expr {$t+0.16}]
 }
 
-# ================================================================ labels: every port, in the subcircuit's order
+# ================================================================ labels: every port, in the subcircuit's order,
+# and the inner net a bench probes: VR, the top of RB, whose voltage benches/wakeup.sp reads as the core's current
 set PORTS {VDD VSS PD IB1 IB2 VOCM VCMI}
+set PROBES {VR}
 set LABEL_CHANNELS {CA CB CC CD}
 set i 1
 foreach p $PORTS { labelnet $p $i $LABEL_CHANNELS; incr i }
+foreach p $PROBES { labelnet $p 0 $LABEL_CHANNELS }
 
 select top cell
 puts "pulsdm_bias bounding box (um): [box values]"

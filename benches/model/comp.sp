@@ -3,7 +3,7 @@
 * Run by benches/model_bench.py in its own folder, where it writes header.inc (signoff's header: models,
 * corner, temperature, .param vdd) and netlist.inc (signoff's netlist).
 *
-* Two comparators side by side, strobed at 10 MHz (CLKC rising at 50 ns + k 100 ns, as comp_check's ramps),
+* Two comparators side by side, strobed at 10 MHz (CLKC rising at 50 ns + k 100 ns, as comp_threshold's ramp),
 * their differential inputs ramped up and back: held 0.2 us, up over 3 us, back over 3 us:
 *   X2 fine    -1.2 mV .. +1.2 mV .. -1.2 mV (0.08 mV a strobe)
 *   X3 coarse  -45 mV .. +45 mV .. -45 mV (3 mV a strobe)
@@ -18,7 +18,7 @@
 XN y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XP y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends
-* as comp_check.sp: CLKC through 100 ohm, 2 ns edges, into two kit inverters; inputs through 1 kohm with
+* as comp_threshold.sp: CLKC through 100 ohm, 2 ns edges, into two kit inverters; inputs through 1 kohm with
 * 0.5 pF a side (OTA2's output and Ci2); Q and QB carry 20 fF
 VSS vss 0 0
 VDDB vddb 0 {vdd}
@@ -53,7 +53,7 @@ C3Q q3 vss 20f
 C3QB qb3 vss 20f
 .control
 save v(q2) v(q3)
-* 0.5 ns step limit: the regenerating latch needs short steps to resolve a sub-mV input (comp_check uses
+* 0.5 ns step limit: the regenerating latch needs short steps to resolve a sub-mV input (comp_decision uses
 * 0.2 ns; at tt the thresholds of both ramps were the same strobes at 0.2, 0.5 and 1 ns)
 tran 0.1n 6.3u 0 0.5n
 wrdata comp.txt v(q2) v(q3)

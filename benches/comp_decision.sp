@@ -1,17 +1,14 @@
-pulsdm_comp check: decision time at 1 mV, offset and hysteresis from input ramps, kickback, static and average current
-* Plain ngspice deck (schematic). Models, .temp and .param vdd come from the runner (signoff or a plain header);
-* the comparator netlist is build/xschem/pulsdm_comp.spice.
-* X1: real strobe timing (256 kHz, CLKC high in the first half, as P1), +-1 mV alternating each cycle:
-*     decision time through the SR latch, kickback on the inputs, current while decided and while precharged.
-* X2: fine ramp -2 mV to +2 mV and back (0.04 mV a strobe, 10 MHz strobe): offset and hysteresis, nominal circuit.
-* X3: coarse ramp -50 mV to +50 mV and back (2 mV a strobe, 10 MHz strobe): offset and hysteresis wide enough
-*     for a mismatch sample (offset_mv, hyst_mv); the samples are signoff's fixed-seed draws (row comp_offset in
-*     signoff/pulsdm.toml), one a run, so the deck holds no seed of its own.
-* The 10 MHz strobe leaves 50 ns of precharge instead of 1.9 us: memory (hysteresis) is overstated, not hidden.
+pulsdm_comp decision: decision time at 1 mV through the SR latch, kickback, static and average current
+* Plain ngspice deck. Models, .temp and .param vdd come from the runner (signoff or a plain header).
+* Bench of signoff/comp.toml's row comp_decision (architecture, Budgets: decision and SR latch <= 50 ns at
+* 1 mV). The modulator's strobe timing (256 kHz, CLKC high in the first half, as P1), +-1 mV alternating each
+* cycle: decision time through the SR latch, kickback on the inputs, current while decided and precharged.
+* The input thresholds (offset, hysteresis) are benches/comp_threshold.sp (nominal) and benches/comp_offset.sp
+* (mismatch samples).
 * The regenerating latch needs small time steps to resolve a sub-mV input: reltol 1e-4 and a 0.2 ns step limit
 * (checked against 0.02 ns: same thresholds on a 0.04 mV grid; without a limit decisions at 1 mV came out wrong).
 * Inputs: ideal bench sources through 1 kohm with 0.5 pF to VSS a side (stands in for OTA2's output and Ci2).
-* CLKC: pulse through 1 kohm with 5 ns edges (X2/X3: 100 ohm, 2 ns edges at 10 MHz) into two kit-device inverters (as the clock generator's CLKC driver).
+* CLKC: pulse through 1 kohm with 5 ns edges into two kit-device inverters (as the clock generator's CLKC driver).
 * Q and QB each carry 20 fF (DOUT buffer and the clock generator's DAC gates).
 
 .param vcm={vdd/2}
@@ -28,11 +25,8 @@ XP y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.
 VSS vss 0 0
 VDDB vddb 0 {vdd}
 VDD1 vdd1 0 {vdd}
-VDD2 vdd2 0 {vdd}
-VDD3 vdd3 0 {vdd}
 VCM vcm 0 {vcm}
 
-* ---- X1: decision time, kickback, supply current (256 kHz) ----
 VCK1 ck1s 0 PULSE(0 {vdd} 1u 5n 5n {tck/2-5n} {tck})
 RCK1 ck1s ck1 1k
 XB1a ck1 ck1b vddb vss bench_inv
@@ -49,37 +43,9 @@ X1 vdd1 vss inp1 inn1 clkc1 q1 qb1 pulsdm_comp
 C1Q q1 vss 20f
 C1QB qb1 vss 20f
 
-* ---- X2: fine ramp (nominal offset and hysteresis) ----
-VCK2 ck2s 0 PULSE(0 {vdd} 50n 2n 2n 48n 100n)
-RCK2 ck2s ck2 100
-XB2a ck2 ck2b vddb vss bench_inv
-XB2b ck2b clkc2 vddb vss bench_inv wn=1 wp=2
-VD2 vd2 0 PWL(0 -2m 0.2u -2m 10.2u 2m 20.2u -2m)
-B2P inp2s 0 V = v(vcm) + 0.5*v(vd2)
-B2N inn2s 0 V = v(vcm) - 0.5*v(vd2)
-R2P inp2s inp2 1k
-R2N inn2s inn2 1k
-C2P inp2 vss 0.5p
-C2N inn2 vss 0.5p
-X2 vdd2 vss inp2 inn2 clkc2 q2 qb2 pulsdm_comp
-C2Q q2 vss 20f
-C2QB qb2 vss 20f
-
-* ---- X3: coarse ramp (offset and hysteresis under mismatch) ----
-VD3 vd3 0 PWL(0 -50m 0.2u -50m 5.2u 50m 10.2u -50m)
-B3P inp3s 0 V = v(vcm) + 0.5*v(vd3)
-B3N inn3s 0 V = v(vcm) - 0.5*v(vd3)
-R3P inp3s inp3 1k
-R3N inn3s inn3 1k
-C3P inp3 vss 0.5p
-C3N inn3 vss 0.5p
-X3 vdd3 vss inp3 inn3 clkc2 q3 qb3 pulsdm_comp
-C3Q q3 vss 20f
-C3QB qb3 vss 20f
-
 .control
 set num_threads=1
-save v(clkc1) v(q1) v(inp1) v(inn1) v(inp1s) v(inn1s) i(vdd1) v(q2) v(q3)
+save v(clkc1) v(q1) v(inp1) v(inn1) v(inp1s) v(inn1s) i(vdd1)
 tran 0.1n 24.5u 0 0.2n
 let vh = const.vdd/2
 let tck = const.tck
@@ -110,20 +76,6 @@ let w6 = t3+3*tck-10n
 meas tran ihold avg i(vdd1) from=$&w1 to=$&w2
 meas tran iprech avg i(vdd1) from=$&w3 to=$&w4
 meas tran iavg avg i(vdd1) from=$&w5 to=$&w6
-* ramps: Q rises on the way up, falls on the way down; threshold = ramp at the deciding strobe -+ half a step
-* strobes at 50 ns + k*100 ns; a decision shows on Q within the strobe's high half
-meas tran tu2 when v(q2)=$&vh rise=1 td=0.26u
-meas tran td2 when v(q2)=$&vh fall=1 td=10.26u
-meas tran tu3 when v(q3)=$&vh rise=1 td=0.26u
-meas tran td3 when v(q3)=$&vh fall=1 td=5.26u
-let ts = floor((tu2-50n)/100n)*100n+50n
-let vu2 = -2m + (ts-0.2u)*4m/10u - 0.02m
-let ts = floor((td2-50n)/100n)*100n+50n
-let vd2 = 2m - (ts-10.2u)*4m/10u + 0.02m
-let ts = floor((tu3-50n)/100n)*100n+50n
-let vu3 = -50m + (ts-0.2u)*100m/5u - 1m
-let ts = floor((td3-50n)/100n)*100n+50n
-let vd3 = 50m - (ts-5.2u)*100m/5u + 1m
 let r_dec = 1e9*max(tdr,tdf)
 let r_decr = 1e9*tdr
 let r_decf = 1e9*tdf
@@ -134,9 +86,6 @@ let r_kc5 = 1e6*abs(kc500)
 let r_ih = -1e9*ihold
 let r_ip = -1e9*iprech
 let r_ia = -1e9*iavg
-let r_off = 1e3*(vu2+vd2)/2
-let r_hys = 1e3*(vu2-vd2)
-let r_offc = 1e3*(vu3+vd3)/2
 echo "decision_ns = $&r_dec"
 echo "decision_rise_ns = $&r_decr"
 echo "decision_fall_ns = $&r_decf"
@@ -147,11 +96,5 @@ echo "kick_cm_500ns_uv = $&r_kc5"
 echo "ihold_na = $&r_ih"
 echo "iprech_na = $&r_ip"
 echo "iavg_na = $&r_ia"
-echo "offset_nom_mv = $&r_off"
-echo "hyst_nom_mv = $&r_hys"
-echo "offset_nom_coarse_mv = $&r_offc"
-let r_hysc = 1e3*(vu3-vd3)
-echo "offset_mv = $&r_offc"
-echo "hyst_mv = $&r_hysc"
 .endc
 .end

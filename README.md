@@ -40,13 +40,11 @@ from one unit, the sides interleaved by column, halves mirror twins), the bias (
 MN2 MN2, res_high_po bars with dummy ends, decoupling MIMs with nothing over them) and the comparator (input
 pair A B | B A, the cell mirror-symmetric). Each drawn leaf is signed off in its own configuration
 (signoff/integ1.toml, integ2.toml, bias.toml, comp.toml: drc, lvs, extraction, one row of its own). Every
-bench of signoff/pulsdm.toml simulates integrator 1 extracted (capacitance only); integrator 2, the bias and
-the comparator are still their schematics there: extracted they would make a whole-core cycle 1.18 times
-dearer, and CI's own run of the last stop did not finish within its 120 minutes (signoff/pending). The clock
-generator was made lean for run time (90 transistors, one slow stage a delay chain; design notes, "Cost of a
-clock cycle, third look"): a whole-core cycle now costs about 0.77 of what it cost before in CPU time
-(scratch 24-cycle dc_track runs at tt, eight side by side, integ1 extracted and the other leaves schematic,
-2026-12-24). The analog core above the leaves is hand SPICE (spice/pulsdm_top.spice), with estimated
+bench of signoff/pulsdm.toml simulates the four drawn leaves extracted (capacitance only); the clock
+generator is still its schematic there. The clock generator was made lean for run time (90 transistors, one
+slow stage a delay chain; design notes, "Cost of a clock cycle, third look"): a whole-core cycle costs about
+0.77 of what it cost before in CPU time with integ1 alone extracted, and about 0.85 with the four leaves
+extracted (scratch 24-cycle dc_track runs at tt, eight side by side, 2026-12-24). The analog core above the leaves is hand SPICE (spice/pulsdm_top.spice), with estimated
 wire loads between blocks; the sequencer is rtl/pulsdm_seq.sv. Benches are plain ngspice decks under
 benches/. The behavioural model (model/pulsdm_model.py: finite gain and clipping of both integrators,
 comparator offset and hysteresis, kT/C, OTA thermal and flicker noise from .noise, supply coupling, switch
@@ -62,9 +60,10 @@ answer to each review finding, docs/corners.md the crossing corners.
 
 Every figure of the table comes from CI's whole sign-off on a clean clone (`bash .ci/run`); the table is
 written by docs/tables.py from that run's spec/values.csv and report.json, and the datasheet
-(docs/datasheet.md) carries the same table. Integrator 1 is the **extracted layout** (capacitance only) in
-every transistor bench of signoff/pulsdm.toml; the other leaves and the top are the **schematic** there (xschem leaves, hand-SPICE top
-with estimated wire loads), kit models, ngspice 45, reltol 1e-4 for every deck. The model rows (sndr,
+(docs/datasheet.md) carries the same table; each row's source column says what it simulated. Where the
+table's run says so, integrators 1 and 2, the bias and the comparator are the **extracted layout**
+(capacitance only) in every transistor bench of signoff/pulsdm.toml; the clock generator and the top are the
+**schematic** there (xschem leaf, hand-SPICE top with estimated wire loads), kit models, ngspice 45, reltol 1e-4 for every deck. The model rows (sndr,
 sndr_stretch, agreement) come from the **behavioural model** (model/pulsdm_model.py) with parameters from
 block simulations at the corner (benches/model_bench.py). The rows of the leaf configurations (last rows of
 the table) simulate the drawn leaves extracted, as each row's source says. Signoff itself writes "met on the schematic" for

@@ -17,11 +17,11 @@ Second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator
 The figures in this datasheet come from simulation only (ngspice 45 with the kit's models; no silicon). Each
 figure says where it comes from: the behavioural **model** (parameters from block simulations at the corner),
 the **schematic** (xschem leaves, hand-SPICE top with estimated wire loads), or the **extracted layout**
-(drawn in Magic, capacitance extracted). Integrator 1 is the extracted layout in every transistor bench.
-Integrator 2, the bias and the comparator are drawn too and judged extracted in their own configurations
-(rows ota2_gain, bias_start and comp_decision below); the whole-modulator benches still simulate their
-schematics (design notes, "Cost of a clock cycle, second look" and "third look"). The clock generator is not
-drawn yet; its schematic was made lean for simulation run time (90 transistors).
+(drawn in Magic, capacitance extracted). Integrators 1 and 2, the bias and the comparator are drawn; each is
+judged extracted in its own configuration (rows ota1_gain, ota2_gain, bias_start and comp_decision below),
+and the whole-modulator benches simulate them extracted where the results table's run says so (its source
+column). The clock generator is not drawn yet; its schematic was made lean for simulation run time (90
+transistors).
 
 ## Block diagram
 

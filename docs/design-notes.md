@@ -601,9 +601,8 @@ CI (README).
   DN swap tracks at the centre line, 0.01 fF apart now. (2) 0.4 mV of hysteresis: Q ran beside OP (3.5 fF
   against 0.8 to ON); Q and QB kept off OP and ON. (3) OP and ON 0.74 fF apart: a VSS track above ON; 0.06
   fF. (4) INP 0.36 fF more to CLKC than INN: a VSS shield on each side.
-- **Not in the whole-core benches yet.** pulsdm.toml simulates these three leaves from their schematics
-  (section above; signoff/pending). benches/wakeup.sp reads IB1 through a device of the bias
-  (xbias.xmpo1), which an extracted bias renumbers; it needs another reading first.
+- **In the whole-core benches** since the section "Every drawn leaf extracted in the whole-core benches"
+  below; before it pulsdm.toml simulated these three from their schematics.
 
 ## Model bench decks as plain files (benches/model/)
 
@@ -628,7 +627,8 @@ CI (README).
   ss_cold within the 45 mV that the model assumes. Scratch run of 2026-12-24 on the schematic: |offset| at
   most 8 mV at tt (sigma 5.2 mV over the 8 samples) and 6 mV at ss_cold (sigma 4.1 mV), on the ramp's 2 mV
   grid; hysteresis 0. About 20 s a sample.
-- The comparator's schematic is what pulsdm.toml simulates (its drawn view is in comp.toml).
+- The comparator was simulated from its schematic in pulsdm.toml then; it is extracted there now (section
+  "Every drawn leaf extracted in the whole-core benches").
 
 ## `make run` on a clean clone
 
@@ -668,3 +668,30 @@ CI (README).
   machine), the cycle at half, the drawn leaves extracted in pulsdm.toml, integ1's twins, the clock
   generator's layout and the macro. Commits after 7c1b888 change documentation and one comment line in
   pulsdm_top; CI was not run again on them.
+
+## Every drawn leaf extracted in the whole-core benches (2026-12-24, architecture "Drawn views")
+
+- signoff/pulsdm.toml gives integ2, the bias and the comparator their layout keys (capacitance only), as
+  integ1 had: every bench of the whole core simulates the four drawn leaves extracted. The clock generator
+  stays a schematic until it is drawn; the wiring between leaves is still pulsdm_top's estimate (CW*).
+- **What had to change first.** benches/wakeup.sp read the bias current as the drain current of the bias's
+  IB1 device (a device probe, xbias.xmpo1), which an extracted bias renumbers. It now reads the core's
+  current as the voltage of VR, the top of RB (the core's current through a resistor; the output devices of
+  IB1 and IB2 mirror it 1:1), a net that layout/pulsdm_bias.tcl labels; it also prints ib1_node_error_mv,
+  the settling of the IB1 node that sets the output device's drain. The two readings at tt: 0.0011 % (device
+  current, schematic bias; CI run of 7c1b888) and 0.0050 % (VR, extracted bias; `signoff sim
+  signoff/pulsdm.toml wakeup --corner tt`, 2026-12-24), both against the specification's 2 %; VR 56.24 mV,
+  3 uV from its final value; the IB1 node 0.33 mV from its own. The datasheet's wake-up plot shows the core
+  current in percent of its final value.
+- **Figures at tt, nominal, before the integ1 redraw** (`signoff sim signoff/pulsdm.toml BENCH --corner tt`,
+  2026-12-24, six runs side by side; the CI run of 7c1b888 with the three leaves schematic in brackets):
+  integ1_psrr 82.79 dB, |X_eq(1 kHz)| 1.45 uV (82.45 dB, 1.51 uV in a scratch run at tt); model sndr 88.30 dB
+  (88.34); ipd 0.98 nA (1.15); wake_us 36.65 (36.65); dc_track at xdc 0.3 tracking error 0.0031 (0.0008),
+  limit 0.01.
+- **Comparator bench split.** comp_check held three comparators in one 24.5 us transient at a 0.2 ns step
+  limit: the decision at the modulator's strobe (X1), a fine ramp (X2) and a coarse one (X3). comp.toml's row
+  reads only X1's decision time, so X1 is now benches/comp_decision.sp, the fine ramp benches/comp_threshold.sp
+  (a design bench), and the coarse ramp is benches/comp_offset.sp's (row comp_offset). `signoff run
+  signoff/comp.toml -j 2` (2026-12-24): spec 86 s against 457 s in the CI run of 7c1b888, the same five
+  decision times to four digits (3.425, 6.887, 5.847, 2.187, 2.268 ns); comp_threshold at tt: offset 0.04 mV
+  (one step of its grid), hysteresis 0.
