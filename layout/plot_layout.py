@@ -22,12 +22,13 @@ LAYERS = [
     ((71, 20), 0xc0c040, 0x808020, 12),  # met4
 ]
 
-NOTES = [
-    ((4.0, -8.0), "Cs1/Ci1 array, 4 x 3 units in a ring of 18 dummies:  C C D D / D A B C / C C D D"),
-    ((150.0, -13.0), "CIBD, Cc, Cr, Cs (MIM)"),
-    ((190.0, 139.0), "res_high_po x 4"),
-    ((4.0, 224.0), "OTA1 PMOS rows P1, P2, P3 in an n-well with an n-tap ring"),
-    ((126.0, 176.0), "NMOS rows NS, NB (p-tap ring)"),
+NOTES = [   # integ1's floor plan (layout/pulsdm_integ1.tcl), drawn about the axis x = 100 um
+    ((10.0, -8.0), "Cs1/Ci1 array, 4 x 3 units in a ring of 18 dummies:  C C D D / D A B C / C C D D"),
+    ((60.0, 258.0), "CRP CCP CSP | CIBD | CSN CCN CRN (MIM)"),
+    ((-58.0, 120.0), "res_high_po bars, 2 a side:"),
+    ((-58.0, 113.0), "VCN's left, VCP's right"),
+    ((-58.0, 205.0), "OTA1 PMOS rows P1, P2, P3 (n-well)"),
+    ((-58.0, 160.0), "NMOS rows NS, NB (p-tap ring)"),
 ]
 
 

@@ -2,15 +2,28 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pulsdm_integ1.tcl
 # writes build/layout/pulsdm_integ1.mag and .gds (LAYOUT_OUT overrides the folder).
 #
-# Floor plan (um, origin lower left):
-#   x 0..156,   y 0..137  Cs1/Ci1 array: 4 x 3 active units in a ring of 18 dummies (6 x 5 units of 22.2 um)
-#   x 160..199, y 17..134 the other MIMs (CIBD, CMFB Cc, Cr, Cs) with their risers on metal4
-#   x 201..209, y 5..135  four res_high_po 0.35 x 125 bars (cascode bias), over substrate
-#   x 0..123,   y 139..    OTA1 and switches: five device rows, each with a routing channel below it,
-#                          NMOS in a p-tap ring, PMOS in an n-well with an n-tap ring
-#   x 131..144            spine: metal3 verticals joining the channels of one net
+# Mirror twins: the block is drawn about one vertical axis XC. Every device of the P half has its twin of the
+# N half mirrored about XC (strips reversed, nets exchanged: FP/FN, OUTP/OUTN, SP/SN, ...); devices that both
+# halves share (the PMOS mirrors, the NMOS sinks, the input pair, the reset switch of the outputs) sit on the
+# axis as islands that are their own mirror image. The PMOS sources stay common-centroid over rows P1 and P2
+# (XP | XN in P1, XN | XP in P2); the NMOS sinks are FP FP FN FN FP FP FN FN, mirror twins on one gate line
+# (a row that is its own mirror image with P and N exchanged cannot also put both centroids on the axis).
+# In every channel the twins' tracks are nested about one centre (... RP SP | SN RN ...), each block of twins
+# between two tracks of one quiet net (VSS or VDD, a second track of it named NET_k), so that each net's
+# neighbours are the twins of its twin's neighbours; each twin track spans the mirror image of the union of the
+# two, each stub and riser runs on to its twin's track, and each net's spine has its twin's mirrored (P nets
+# left, N nets right, shared nets on both sides). The Cs1/Ci1 array's unit map is its own mirror image (P and N
+# exchanged) and so are its tabs, tracks and risers.
+#
+# Floor plan (um, origin lower left, axis XC):
+#   array:   6 x 5 units of 22.2 um MIM (4 x 3 active in a ring of 18 dummies), y 4..134
+#   sides:   spines, the array's bottom-plate risers, a VSS shield, the res_high_po bars (VCN's left, VCP's right)
+#   OTA1:    six channels C5..C0 and five device rows above the array: NB (sinks, cascodes, bias), NS
+#            (switches), P3 (lvt pfets of the gates), P2 (input pair, half of the PMOS sources), P1 (the other
+#            half, cascodes, bias); NMOS in a p-tap ring, PMOS in an n-well with an n-tap ring
+#   MIMs:    CRP CCP CSP | CIBD | CSN CCN CRN in a row above the n-well, CIBD on the axis, tabs into C0
 # Routing layers: metal1 stubs from source/drain strips down to the channel below; metal3 stubs from gates
-# up to the channel above; metal2 channel tracks; metal3 spine; metal4 risers from the capacitors.
+# up to the channel above; metal2 channel tracks; metal3 spines; metal4 risers from the array.
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
@@ -24,42 +37,55 @@ erase labels
 # ---------------------------------------------------------------- kit devices (layout/devices.tcl)
 source [file join [file dirname [info script]] devices.tcl]
 
+# twin nets (VREFP and VREFN exchange in the DAC switches of the two halves)
+array set TWIN {}
+foreach {a b} {FP FN XP XN OUTP OUTN SP SN LP LN RP RN INP INN CAP CAN CBP CBN RAP RAN RBP RBN
+               RXP RXN RYP RYN VREFP VREFN} { set TWIN($a) $b; set TWIN($b) $a }
+proc tw {n} { global TWIN; if {[info exists TWIN($n)]} { return $TWIN($n) }; return $n }
+proc twl {lst} { set r {}; foreach n [lreverse $lst] { lappend r [tw $n] }; return $r }
+# a second track of a quiet net (shield) is named NET_k; it is the net NET
+proc base {n} { regsub {_[0-9]+$} $n {} n; return $n }
+proc mx {x} { global XC; return [expr {2*$XC - $x}] }
+
+set XC 100.0
+
 # ================================================================ Cs1 / Ci1 common-centroid array
 # 6 x 5 units; the inner 4 x 3 are active, the ring around them dummies (both plates on VSS).
 #   row 3:  C C D D     A = Cs1P (top RP, bottom LP)     C = Ci1P unit (top SP, bottom OUTP)
 #   row 2:  D A B C     B = Cs1N (top RN, bottom LN)     D = Ci1N unit (top SN, bottom OUTN)
 #   row 1:  C C D D
-# Centroids (column, row): C's five units average to (2, 2), A's place; D's five to (3, 2), B's place, so
-# a1 = Cs1/Ci1 of each half sees no linear gradient; the N half is the P half turned 180 deg about (2.5, 2).
+# Centroids (column, row): C's five units average to (2, 2), A's place; D's five to (3, 2), B's place, so a1
+# = Cs1/Ci1 of each half sees no linear gradient; the map is its own mirror image about XC with C and D, A and
+# B exchanged, so every tab below has its twin at the mirrored place.
 set S 22.2
-set X0 4.0
-set Y0 4.0
 set PX 25.4
 set PY 27.0
+set X0 [expr {$XC - (5*$PX + $S)/2.0}]
+set Y0 4.0
 array set UNIT {1,3 C 2,3 C 3,3 D 4,3 D  1,2 D 2,2 A 3,2 B 4,2 C  1,1 C 2,1 C 3,1 D 4,1 D}
-# bottom-plate tab into a row channel: up/down, and the near or far track of that channel
-array set BTAB {1,3 {up lo} 2,3 {up lo} 3,3 {dn hi} 4,3 {dn hi}
-                1,2 {up hi} 2,2 {dn hi} 3,2 {up lo} 4,2 {dn lo}
-                1,1 {up lo} 2,1 {up lo} 3,1 {dn hi} 4,1 {dn hi}}
-# top-plate tab into a column channel: left/right, and the near or far track
-array set TTAB {1,3 {rt lo} 2,3 {lt hi} 3,3 {rt lo} 4,3 {lt hi}
-                1,2 {lt hi} 2,2 {rt lo} 3,2 {lt hi} 4,2 {rt lo}
-                1,1 {rt lo} 2,1 {lt hi} 3,1 {rt lo} 4,1 {lt hi}}
-# row channel j sits between rows j and j+1: lo track near row j, hi track near row j+1
+array set UNET {C {SP OUTP} D {SN OUTN} A {RP LP} B {RN LN}}
+# bottom plate (metal3) down or up to the near track of a row channel: rows 1 and 3 outward, row 2's outer
+# units down and its Cs1 units up; each row channel track holds a P net left of XC and its twin right of it
+array set BTAB {1,3 {up lo} 2,3 {up lo} 3,3 {up lo} 4,3 {up lo}
+                1,2 {dn hi} 2,2 {up lo} 3,2 {up lo} 4,2 {dn hi}
+                1,1 {dn hi} 2,1 {dn hi} 3,1 {dn hi} 4,1 {dn hi}}
+# top plate (metal4) left or right to the near track of a column channel; the right half mirrors the left
+array set TTAB {1,3 lt 2,3 lt 3,3 rt 4,3 rt
+                1,2 rt 2,2 rt 3,2 lt 4,2 lt
+                1,1 lt 2,1 lt 3,1 rt 4,1 rt}
+# row channel j between rows j and j+1: lo track near row j, hi near row j+1
 proc rowtrack {j which} {
     global Y0 PY S
     if {$which eq "lo"} { return [expr {$Y0 + $j*$PY + $S + 1.75}] }
     return [expr {$Y0 + ($j+1)*$PY - 1.75}]
 }
-# column channel i sits between columns i and i+1: lo track near column i, hi near column i+1
+# column channel i between columns i and i+1: lo track near column i, hi near column i+1
 proc coltrack {i which} {
     global X0 PX S
     if {$which eq "lo"} { return [expr {$X0 + $i*$PX + $S + 0.9}] }
     return [expr {$X0 + ($i+1)*$PX - 0.9}]
 }
-set XL_RISE 1.0            ;# LP leaves the array on the left
-array set XR_RISE {OUTP 155.0 OUTN 156.2 LN 157.4 VSS 158.6}
-set RING_D 1.3             ;# VSS metal2 ring under the dummies' outer edge
+set RING_D 1.3
 set AX2 [expr {$X0 + 5*$PX + $S}]
 set AY2 [expr {$Y0 + 4*$PY + $S}]
 
@@ -71,7 +97,7 @@ for {set i 0} {$i < 6} {incr i} {
         set xc [expr {$x + $S/2.0}]
         set yc [expr {$y + $S/2.0}]
         if {[info exists UNIT($i,$j)]} {
-            # bottom plate: metal3 tab to its row-channel track
+            lassign $UNET($UNIT($i,$j)) top bot
             lassign $BTAB($i,$j) dir which
             if {$dir eq "up"} {
                 set t [rowtrack $j $which]
@@ -80,15 +106,15 @@ for {set i 0} {$i < 6} {incr i} {
                 set t [rowtrack [expr {$j-1}] $which]
                 R m3 [expr {$xc-1.0}] [expr {$t-0.4}] [expr {$xc+1.0}] $y
             }
-            # top plate: metal4 tab to its column-channel track
-            lassign $TTAB($i,$j) dir which
-            if {$dir eq "rt"} {
-                set t [coltrack $i $which]
+            lappend ROWUSE($bot,[format %.3f $t]) $xc
+            if {$TTAB($i,$j) eq "rt"} {
+                set t [coltrack $i lo]
                 R m4 [expr {$x+$S-1.0}] [expr {$yc-1.0}] [expr {$t+0.4}] [expr {$yc+1.0}]
             } else {
-                set t [coltrack [expr {$i-1}] $which]
+                set t [coltrack [expr {$i-1}] hi]
                 R m4 [expr {$t-0.4}] [expr {$yc-1.0}] [expr {$x+1.0}] [expr {$yc+1.0}]
             }
+            lappend COLUSE($top,[format %.3f $t]) $yc
         } else {
             # dummy: bottom plate widened outward over the VSS ring (via2), top plate joined to it (via3)
             if {$j == 0} { set side s } elseif {$j == 4} { set side n } elseif {$i == 0} { set side w } else { set side e }
@@ -96,117 +122,27 @@ for {set i 0} {$i < 6} {incr i} {
         }
     }
 }
-# VSS ring (metal2) under the dummies, and its way out to the VSS riser at the lower right
+# VSS ring (metal2) under the dummies; it joins VSS_0, the lowest track of C5, on the axis
 set rx1 [expr {$X0-$RING_D}]; set ry1 [expr {$Y0-$RING_D}]
 set rx2 [expr {$AX2+$RING_D}]; set ry2 [expr {$AY2+$RING_D}]
 R m2 [expr {$rx1-0.25}] [expr {$ry1-0.25}] [expr {$rx2+0.25}] [expr {$ry1+0.25}]
 R m2 [expr {$rx1-0.25}] [expr {$ry2-0.25}] [expr {$rx2+0.25}] [expr {$ry2+0.25}]
 R m2 [expr {$rx1-0.25}] [expr {$ry1-0.25}] [expr {$rx1+0.25}] [expr {$ry2+0.25}]
 R m2 [expr {$rx2-0.25}] [expr {$ry1-0.25}] [expr {$rx2+0.25}] [expr {$ry2+0.25}]
-R m2 $rx2 [expr {$ry1-0.25}] [expr {$XR_RISE(VSS)+0.2}] [expr {$ry1+0.25}]
-V2 [expr {$XR_RISE(VSS)-0.45}] $ry1
-R m3 [expr {$XR_RISE(VSS)-0.6}] [expr {$ry1-0.19}] [expr {$XR_RISE(VSS)+0.19}] [expr {$ry1+0.19}]
-V3 $XR_RISE(VSS) $ry1
 
-# row-channel tracks (metal3, 0.8 wide) out of the array, and column-channel tracks (metal4) up to the top
-proc m3track {y xa xb} { R m3 $xa [expr {$y-0.4}] $xb [expr {$y+0.4}] }
-set cx1 [expr {$X0 + 1*$PX + $S/2.0}]
-set cx2 [expr {$X0 + 2*$PX + $S/2.0}]
-set cx3 [expr {$X0 + 3*$PX + $S/2.0}]
-set cx4 [expr {$X0 + 4*$PX + $S/2.0}]
-# OUTN: channel 0 hi (units 3,1 4,1) and channel 2 hi (units 1,2 3,3 4,3); OUTP: channel 1 lo, channel 3 lo
-foreach {y xa net} [list [rowtrack 0 hi] [expr {$cx3-1.0}] OUTN  [rowtrack 2 hi] [expr {$cx1-1.0}] OUTN \
-                         [rowtrack 1 lo] [expr {$cx1-1.0}] OUTP  [rowtrack 3 lo] [expr {$cx1-1.0}] OUTP \
-                         [rowtrack 2 lo] [expr {$cx3-1.0}] LN] {
-    m3track $y $xa [expr {$XR_RISE($net)+0.4}]
-    V3 $XR_RISE($net) $y
-    if {![info exists RISE_LO($net)] || $y < $RISE_LO($net)} { set RISE_LO($net) $y }
-}
-# LP: channel 1 hi, from unit 2,2 to the left edge
-m3track [rowtrack 1 hi] [expr {$XL_RISE-0.4}] [expr {$cx2+1.0}]
-V3 $XL_RISE [rowtrack 1 hi]
-# column tracks: x, net, lowest tab
-set ry1a [expr {$Y0 + 1*$PY + $S/2.0}]
-set ry2a [expr {$Y0 + 2*$PY + $S/2.0}]
-set COLS [list [coltrack 0 hi] SN $ry2a  [coltrack 1 lo] SP $ry1a  [coltrack 1 hi] SP $ry1a \
-               [coltrack 2 lo] RP $ry2a  [coltrack 2 hi] RN $ry2a  [coltrack 3 lo] SN $ry1a \
-               [coltrack 3 hi] SN $ry1a  [coltrack 4 lo] SP $ry2a]
+# ================================================================ device rows and channels
+# Channels (CH(name) = {base net ...}, track centre base + 0.25 + 0.5 i), bottom up. Strips drop from the row
+# above onto the upper tracks, gates rise from the row below onto the lower ones; a block of twins sits between
+# two tracks of one quiet net, so that the outermost twins see the same neighbour.
+set CH(C5) {0 VSS_0 VCNR IB VBP VCP VCN VSS_1 OUTP FP FN OUTN VSS}
+set CH(C4) {0 IB CMC VCN VOCM VCMI VSS_1 RYP RBP CBP RXP RAP CAP VREFP INP LP OUTP RP SP
+              SN RN OUTN LN INN VREFN CAN RAN RXN CBN RBN RYN VSS}
+set CH(C3) {0 P2D P2DB P1D DACP DACN P2 P1 RST PD}
+set CH(C2) {0 P1DB DACPB DACNB P2B P1B RSTB VBP VCN TAIL VDD_1 XN FP FN XP VDD}
+set CH(C1) {0 VDD_0 SP SN VDD OUTP XP XN OUTN VDD_2 TAIL VCPR VCP VBP}
+set CH(C0) {0 VBP VCP PDB VSS_1 RBP RAP CBP CAP OUTP CMC OUTN CAN CBN RAN RBN VSS IB}
 
-# ================================================================ the other MIMs, beside the array
-# Stacked from the top; each has its top-plate riser (metal4) and its bottom-plate riser right of the
-# column, the upper caps' risers nearer, so that no tab crosses another cap's riser.
-set CAPS {
-    XCIBD 22.2 112.0 IB  VSS
-    XCCP  15.6  93.4 CMC OUTP
-    XCCN  15.6  74.8 CMC OUTN
-    XCRP  15.6  56.2 RBP RAP
-    XCRN  15.6  37.6 RBN RAN
-    XCSP   6.9  27.7 CBP CAP
-    XCSN   6.9  17.8 CBN CAN
-}
-set CX 161.0
-set k 0
-set CAPRISE {}
-foreach {nm s y top bot} $CAPS {
-    mim $CX $y $s
-    set yc [expr {$y + $s/2.0}]
-    set xt [expr {$CX + 22.2 + 1.2 + 2.4*$k}]
-    set xb [expr {$xt + 1.2}]
-    set dy [expr {$s > 10 ? 2.0 : 1.2}]
-    R m4 [expr {$CX+$s-1.0}] [expr {$yc+$dy-0.5}] [expr {$xt+0.4}] [expr {$yc+$dy+0.5}]
-    R m3 [expr {$CX+$s}] [expr {$yc-$dy-0.5}] [expr {$xb+0.4}] [expr {$yc-$dy+0.5}]
-    V3 $xb [expr {$yc-$dy}]
-    lappend CAPRISE $top $xt [expr {$yc+$dy-0.5}] $bot $xb [expr {$yc-$dy}]
-    incr k
-}
-
-# ================================================================ res_high_po bars (cascode bias)
-# XRCN1 VSS-VCNR1, XRCN0 VCNR1-VCNR, XRCP0 VDD-VCPR1, XRCP1 VCPR1-VCPR: W 0.35, L 125 (body 124.84 between
-# the 2.16 um contact heads). Series pairs joined at the bottom; the top ends rise on metal4.
-set RB 8.0
-set RT [expr {$RB + 124.84}]
-set RXS {202.0 204.0 206.0 208.0}
-set RTOP {VSS VCNR VDD VCPR}
-foreach x $RXS {
-    R ppolyres [expr {$x-0.175}] $RB [expr {$x+0.175}] $RT
-    R xpc [expr {$x-0.175}] [expr {$RB-2.16}] [expr {$x+0.175}] $RB
-    R xpc [expr {$x-0.175}] $RT [expr {$x+0.175}] [expr {$RT+2.16}]
-    R mcon [expr {$x-0.095}] [expr {$RB-2.075}] [expr {$x+0.095}] [expr {$RB-0.085}]
-    R mcon [expr {$x-0.095}] [expr {$RT+0.085}] [expr {$x+0.095}] [expr {$RT+2.075}]
-    R m1 [expr {$x-0.125}] [expr {$RB-2.135}] [expr {$x+0.125}] [expr {$RB-0.025}]
-    R m1 [expr {$x-0.125}] [expr {$RT+0.025}] [expr {$x+0.125}] [expr {$RT+2.135}]
-}
-R m1 [expr {[lindex $RXS 0]-0.125}] [expr {$RB-1.6}] [expr {[lindex $RXS 1]+0.125}] [expr {$RB-0.6}]
-R m1 [expr {[lindex $RXS 2]-0.125}] [expr {$RB-1.6}] [expr {[lindex $RXS 3]+0.125}] [expr {$RB-0.6}]
-set RESRISE {}
-foreach x $RXS net $RTOP {
-    set y1 [expr {$RT + 1.2}]
-    V1 $x $y1
-    R m2 [expr {$x-0.185}] [expr {$y1-0.16}] [expr {$x+0.185}] [expr {$y1+0.635}]
-    V2 $x [expr {$y1+0.45}]
-    R m3 [expr {$x-0.19}] [expr {$y1+0.285}] [expr {$x+0.19}] [expr {$y1+1.09}]
-    V3 $x [expr {$y1+0.9}]
-    lappend RESRISE $net $x [expr {$y1+0.9}]
-}
-
-# ================================================================ OTA1 and switches
-# Rows bottom up: NB (sinks, cascodes, bias), NS (switches), P3 (lvt pfets of the gates), P2 (mirror half B,
-# input pair), P1 (mirror half A, cascodes, bias). Channel below each row: its strips; above: its gates.
-set CH(C5) {0 VSS FP FN IB VBP VCP OUTP OUTN VCN VCNR}
-set CH(C4) {0 IB CMC VCN INP LP VREFP VREFN INN LN VOCM CAP OUTP CAN OUTN RAP RXP RAN RXN VCMI RP SP RN SN
-            CBP CBN RBP RYP RBN RYN VSS}
-set CH(C3) {0 P1D DACP DACN P2 P1 RST PD P2D P2DB}
-set CH(C2) {0 VDD XN TAIL VBP VCN XP FP FN P1DB DACPB DACNB P2B P1B RSTB}
-# SP and SN take the two lowest tracks of C1: the input pair's gates rise to them across no other track, and no
-# mirror gate (VBP) or strip lands beside SP alone. With SP beside VBP (a line that follows VDD) SP carried
-# 8.3 fF more to VBP than SN did, which set the extracted supply rejection near 71 dB (design notes, "Twins").
-set CH(C1) {0 SP SN VDD XP TAIL XN OUTP OUTN VCPR VCP VBP}
-set CH(C0) {0 VBP VCP PDB}
-
-set XA 2.0         ;# first island
-set GAP 1.0        ;# between islands
-set YR 139.0       ;# p-tap ring, lower side
-# C5
+set YR [expr {$ry2 + 0.25 + 3.0}]            ;# p-tap ring, lower side
 lset CH(C5) 0 [expr {$YR + 0.9}]
 set yNB [expr {[chtop C5] + 0.45}]
 lset CH(C4) 0 [expr {$yNB + 6.4 + 1.6}]
@@ -222,136 +158,331 @@ lset CH(C1) 0 [expr {$yP2 + 10.0 + 1.7}]
 set yP1 [expr {[chtop C1] + 0.45}]
 lset CH(C0) 0 [expr {$yP1 + 6.4 + 1.7}]
 set YNRT [expr {[chtop C0] + 0.3}]           ;# n-tap ring, upper side
-set XRR 123.0                                ;# rings' right side
 
-# ---- NB: NMOS sinks (L 8), interdigitated: IB | FP FN FN FP | VBP on one gate line IB; the cascodes
-set x $XA
-set x [mos n $x $yNB 4.2 8 8.29 {IB VSS FP VSS FN VSS FN VSS FP VSS VBP} {IB IB IB IB IB IB IB IB IB IB} C5 C4]
-dpoly [expr {$XA-0.6}] [expr {$XA-0.1}] $yNB 4.2
-dpoly [expr {$x+0.1}] [expr {$x+0.6}] $yNB 4.2
-set x [mos n [expr {$x+$GAP}] $yNB 4.2 8 8.29 {VCP VSS} {IB} C5 C4]
-set x [mos n [expr {$x+$GAP}] $yNB 4.2 8 8.29 {FP VSS FN} {CMC CMC} C5 C4]
-set x [mos n [expr {$x+$GAP}] $yNB 6.4 1 1.29 {OUTP FP} {VCN} C5 C4]
-set x [mos n [expr {$x+$GAP}] $yNB 6.4 1 1.29 {FN OUTN} {VCN} C5 C4]
-set x [mos n [expr {$x+$GAP}] $yNB 3.2 1 1.29 {VCN VCNR} {VCN} C5 C4]
-
-# ---- NS and P3: transmission gates and CMFB switches, lvt, NMOS below PMOS with the same strips
-set LVT {
-    {INP LP VREFP} {P1D DACP} {P1DB DACPB} 2 4
-    {LP VREFN}     {DACN}     {DACNB}      2 4
-    {INN LN VREFN} {P1D DACP} {P1DB DACPB} 2 4
-    {LN VREFP}     {DACN}     {DACNB}      2 4
-    {VOCM CAP OUTP} {P2 P1}   {P2B P1B}    0.42 0.42
-    {VOCM CAN OUTN} {P2 P1}   {P2B P1B}    0.42 0.42
-    {VOCM RAP RXP OUTP} {P2 P1 RST} {P2B P1B RSTB} 0.42 0.42
-    {VOCM RAN RXN OUTN} {P2 P1 RST} {P2B P1B RSTB} 0.42 0.42
-    {OUTP OUTN}    {RST}      {RSTB}       1 2
+# Row procedures as in layout/pulsdm_integ2.tcl (iwid, imirror, dev, iput; row here with one centre island),
+# candidates for a shared file: an item is {kind W L P strips gates}, or {tg Wn Wp strips gates-n gates-p}, a
+# transmission gate whose nlvt half sits in row NS and its plvt half in row P3 above it on the same strips.
+proc iwid {it} {
+    if {[lindex $it 0] eq "tg"} { return [expr {0.29 + [llength [lindex $it 4]]*0.84}] }
+    return [expr {0.29 + [llength [lindex $it 5]]*[lindex $it 3]}]
 }
-set x $XA
-foreach {st gn gp wn wp} $LVT {
-    mos nlvt $x $yNS $wn 0.15 0.84 $st $gn C4 C3
-    set x [mos plvt $x $yP3 $wp 0.35 0.84 $st $gp - C2 [expr {$yNS + $wn}]]
-    set x [expr {$x + $GAP}]
+proc imirror {it} {
+    if {[lindex $it 0] eq "tg"} {
+        lassign $it k wn wp st gn gp
+        return [list tg $wn $wp [twl $st] [twl $gn] [twl $gp]]
+    }
+    lassign $it k w l p st g
+    return [list $k $w $l $p [twl $st] [twl $g]]
 }
-set x [expr {$x + 1.0}]
-foreach {st g w} {
-    {VCMI RP SP}     {P1 P2}     1
-    {VCMI RN SN}     {P1 P2}     1
-    {IB CBP CMC}     {P2 P1}     0.42
-    {IB CBN CMC}     {P2 P1}     0.42
-    {IB RBP RYP CMC} {P2 P1 RST} 0.42
-    {IB RBN RYN CMC} {P2 P1 RST} 0.42
-    {SP VCMI SN}     {RST RST}   0.42
-    {IB VSS VCN}     {PD PD}     0.42
-    {CMC VSS OUTP}   {PD PD}     0.42
-    {OUTN VSS}       {PD}        0.42
-} {
-    set x [expr {[mos n $x $yNS $w 0.15 0.84 $st $g C4 C3] + $GAP}]
+# one island through mos, its stubs recorded so that twins' stubs are made equal: STUB = {m1|m3 channel net x}
+proc dev {kind x0 y0 W L P strips gates sdch gch {link ""}} {
+    global STUB
+    set j 0
+    foreach s $strips {
+        if {$link eq ""} { lappend STUB [list m1 $sdch $s [expr {$x0 + 0.145 + $j*$P}]] }
+        incr j
+    }
+    set i 0
+    foreach g $gates { lappend STUB [list m3 $gch $g [expr {$x0 + 0.145 + ($i + 0.5)*$P}]]; incr i }
+    return [mos $kind $x0 $y0 $W $L $P $strips $gates $sdch $gch $link]
+}
+set STUB {}
+set GAP 1.0
+set XGAP 0.0
+proc iput {it x0 y sdch gch} {
+    global yNS yP3 ROWX
+    if {[lindex $it 0] eq "tg"} {
+        lassign $it k wn wp st gn gp
+        dev nlvt $x0 $yNS $wn 0.15 0.84 $st $gn C4 C3
+        set x1 [dev plvt $x0 $yP3 $wp 0.35 0.84 $st $gp - C2 [expr {$yNS + $wn}]]
+    } else {
+        lassign $it k w l p st g
+        set x1 [dev $k $x0 $y $w $l $p $st $g $sdch $gch]
+    }
+    lappend ROWX($y) $x0 $x1
+    return $x1
+}
+# a row: the centre island on XC, twin items outward (P half left, its mirror right), then the items of no
+# twin, one set outward on the left and one on the right, XGAP further out; returns the centre island's left
+# edge
+proc row {y sdch gch centre twins lefts rights} {
+    global XC GAP XGAP
+    set wc [iwid $centre]
+    set xl0 [expr {$XC - $wc/2.0}]
+    iput $centre $xl0 $y $sdch $gch
+    set off [expr {$wc/2.0 + $GAP}]
+    foreach it $twins {
+        set w [iwid $it]
+        iput $it [expr {$XC - $off - $w}] $y $sdch $gch
+        iput [imirror $it] [expr {$XC + $off}] $y $sdch $gch
+        set off [expr {$off + $w + $GAP}]
+    }
+    set off [expr {$off + $XGAP}]
+    set xl [expr {$XC - $off}]
+    foreach it $lefts { set xl [expr {$xl - [iwid $it]}]; iput $it $xl $y $sdch $gch; set xl [expr {$xl - $GAP}] }
+    set xr [expr {$XC + $off}]
+    foreach it $rights { set xr [expr {[iput $it $xr $y $sdch $gch] + $GAP}] }
+    return $xl0
 }
 
-# ---- P2: mirror half B (PSN T BP2 BCN1 T PSP on gate VBP) and the input pair A B B A A B (A = XMINP)
-set x $XA
-set x [mos p $x $yP2 4.2 4 4.29 {VDD XN VDD TAIL VDD VBP VDD VCN VDD TAIL VDD XP VDD} \
-        {VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP} C2 C1]
-dpoly [expr {$XA-0.6}] [expr {$XA-0.1}] $yP2 4.2
-dpoly [expr {$x+0.1}] [expr {$x+0.6}] $yP2 4.2
-# input pair, with a dummy poly line (L 1, off the diffusion by 0.1 um) beside each end finger
-set xip [expr {$x+2.0}]
-set x [mos plvt $xip $yP2 10 1 1.29 {FP TAIL FN TAIL FP TAIL FN} {SP SN SN SP SP SN} C2 C1]
-dpoly [expr {$xip-1.1}] [expr {$xip-0.1}] $yP2 10
-dpoly [expr {$x+0.1}] [expr {$x+1.1}] $yP2 10
+# ---- NB: NMOS sinks (L 8) on gate IB, VBP | FP FP FN FN FP FP FN FN | VCP, its own mirror image; the CMFB
+# sinks (gate CMC) and the cascodes as twins; the IB diode left, the VCN diode right, 2 um further out (at
+# 1 um OUTN took 0.37 fF more of the VCN diode than OUTP of the IB diode)
+set XGAP 2.0
+set x [row $yNB C5 C4 \
+    {n 4.2 8 8.29 {VBP VSS FP VSS FN VSS FP VSS FN VSS VCP} {IB IB IB IB IB IB IB IB IB IB}} \
+    [list {n 4.2 8 8.29 {FP VSS} {CMC}} {n 6.4 1 1.29 {OUTP FP} {VCN}}] \
+    [list {n 4.2 8 8.29 {IB VSS} {IB}}] \
+    [list {n 3.2 1 1.29 {VCN VCNR} {VCN}}]]
+set XGAP 0.0
+dpoly [expr {$x-0.6}] [expr {$x-0.1}] $yNB 4.2
+dpoly [mx [expr {$x-0.1}]] [mx [expr {$x-0.6}]] $yNB 4.2
 
-# ---- P1: mirror half A (PSP T T T T PSN), cascodes, their bias device, power-down pull-ups
-set x $XA
-set x [mos p $x $yP1 4.2 4 4.29 {VDD XP VDD TAIL VDD TAIL VDD TAIL VDD TAIL VDD XN VDD} \
-        {VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP} C1 C0]
-dpoly [expr {$XA-0.6}] [expr {$XA-0.1}] $yP1 4.2
-dpoly [expr {$x+0.1}] [expr {$x+0.6}] $yP1 4.2
-set x [mos p [expr {$x+$GAP}] $yP1 6.4 1 1.29 {XP OUTP} {VCP} C1 C0]
-set x [mos p [expr {$x+$GAP}] $yP1 6.4 1 1.29 {OUTN XN} {VCP} C1 C0]
-set x [mos p [expr {$x+$GAP}] $yP1 3.2 1 1.29 {VCPR VCP} {VCP} C1 C0]
-set x [mos p [expr {$x+$GAP}] $yP1 0.42 0.15 0.84 {VBP VDD VCP} {PDB PDB} C1 C0]
+# ---- NS and P3: transmission gates and switches (lvt gates, NMOS under PMOS with the same strips); the
+# outputs' reset gate on the axis; the summing nodes' switches nearest to it. The power-down pull-downs of
+# IB, VCN and CMC (no twins) turn a VSS strip to the twins on both sides, 2 um further out: IB and CMC strips
+# 1.8 um from the outer twins gave OUTP 0.25 fF more to IB and OUTN 0.3 fF more to CMC
+set XGAP 2.0
+row $yNS C4 C3 \
+    {tg 1 2 {OUTP OUTN} {RST} {RSTB}} \
+    [list {n 0.42 0.15 0.84 {SP VCMI} {RST}} \
+          {n 1 0.15 0.84 {VCMI RP SP} {P1 P2}} \
+          {tg 2 4 {INP LP VREFP} {P1D DACP} {P1DB DACPB}} \
+          {tg 2 4 {LP VREFN} {DACN} {DACNB}} \
+          {tg 0.42 0.42 {VOCM CAP OUTP} {P2 P1} {P2B P1B}} \
+          {tg 0.42 0.42 {VOCM RAP RXP OUTP} {P2 P1 RST} {P2B P1B RSTB}} \
+          {n 0.42 0.15 0.84 {IB CBP CMC} {P2 P1}} \
+          {n 0.42 0.15 0.84 {IB RBP RYP CMC} {P2 P1 RST}} \
+          {n 0.42 0.15 0.84 {OUTP VSS} {PD}}] \
+    [list {n 0.42 0.15 0.84 {IB VSS} {PD}} {n 0.42 0.15 0.84 {VCN VSS} {PD}}] \
+    [list {n 0.42 0.15 0.84 {VSS CMC} {PD}}]
+set XGAP 0.0
 
-# ---- wells and guard rings
-ring p 0.6 $YR $XRR [expr {$YRT + 0.29}]
-R nwell 0.4 $YNW [expr {$XRR + 0.2}] [expr {$YNRT + 0.29 + 0.2}]
-ring n 0.6 $YNR $XRR [expr {$YNRT + 0.29}]
+# ---- P2: the input pair A B B A A B (A = MINP) on a shared tail, its own mirror image, with a dummy poly line
+# (L 1, 0.1 um off the diffusion) at each end; half of the PMOS sources (XN TAIL | TAIL XP, crossed with P1's
+# XP | XN) on gate VBP; the VBP diode left, VCN's source right
+set GAP 2.5
+set x [row $yP2 C2 C1 \
+    {plvt 10 1 1.29 {FP TAIL FN TAIL FP TAIL FN} {SP SN SN SP SP SN}} \
+    [list {p 4.2 4 4.29 {VDD XN VDD TAIL VDD} {VBP VBP VBP VBP}}] \
+    [list {p 4.2 4 4.29 {VDD VBP VDD} {VBP VBP}}] \
+    [list {p 4.2 4 4.29 {VDD VCN VDD} {VBP VBP}}]]
+set GAP 1.0
+dpoly [expr {$x-1.1}] [expr {$x-0.1}] $yP2 10
+dpoly [mx [expr {$x-0.1}]] [mx [expr {$x-1.1}]] $yP2 10
+
+# ---- P1: the other half of the PMOS sources XP | TAIL x 8 | XN, its own mirror image; the cascodes as twins;
+# the VCP diode left, the power-down pull-ups right, 2 um further out (XP took 0.27 fF more of VCP than XN)
+set XGAP 2.0
+set x [row $yP1 C1 C0 \
+    {p 4.2 4 4.29 {VDD XP VDD TAIL VDD TAIL VDD TAIL VDD TAIL VDD XN VDD}
+                  {VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP}} \
+    [list {p 6.4 1 1.29 {XP OUTP} {VCP}}] \
+    [list {p 3.2 1 1.29 {VCPR VCP} {VCP}}] \
+    [list {p 0.42 0.15 0.84 {VBP VDD VCP} {PDB PDB}}]]
+set XGAP 0.0
+dpoly [expr {$x-0.6}] [expr {$x-0.1}] $yP1 4.2
+dpoly [mx [expr {$x-0.1}]] [mx [expr {$x-0.6}]] $yP1 4.2
+
+# ---- wells and guard rings, symmetric about XC
+set XMIN 1e9; set XMAX -1e9
+foreach {y xs} [array get ROWX] { foreach v $xs { set XMIN [expr {min($XMIN,$v)}]; set XMAX [expr {max($XMAX,$v)}] } }
+set HW [expr {max($XC - $XMIN, $XMAX - $XC, 55.0) + 1.4}]
+set XRL [expr {$XC - $HW}]
+set XRR [expr {$XC + $HW}]
+ring p $XRL $YR $XRR [expr {$YRT + 0.29}]
+R nwell [expr {$XRL - 0.2}] $YNW [expr {$XRR + 0.2}] [expr {$YNRT + 0.29 + 0.2}]
+ring n $XRL $YNR $XRR [expr {$YNRT + 0.29}]
 # n-tap bars across C1 and C2, so that no p-diffusion lies 15 um from a tap (LU.3)
 foreach c {C1 C2} {
-    tapbar n 0.75 [expr {$XRR-0.15}] [expr {[lindex $CH($c) 0] + 0.5*int(([llength $CH($c)]-1)/2)}]
+    tapbar n [expr {$XRL+0.15}] [expr {$XRR-0.15}] [expr {[lindex $CH($c) 0] + 0.5*int(([llength $CH($c)]-1)/2)}]
 }
 
-# ================================================================ risers (metal4) into the channels
-# net x ybottom channel: a riser lands on its net's track with via3 and, 0.45 to the right, via2.
-set RISERS {}
-foreach {x net y0} $COLS { lappend RISERS $net $x [expr {$y0-1.0}] C4 }
-foreach net {OUTP OUTN LN} { lappend RISERS $net $XR_RISE($net) $RISE_LO($net) C4 }
-lappend RISERS VSS $XR_RISE(VSS) $ry1 C5
-lappend RISERS LP $XL_RISE [rowtrack 1 hi] C4
-foreach {net x y0} $CAPRISE { lappend RISERS $net $x $y0 C4 }
-foreach {net x y0} $RESRISE {
-    switch $net { VSS - VCNR { set c C5 } VDD { set c C2 } VCPR { set c C1 } }
-    lappend RISERS $net $x $y0 $c
-}
-foreach {net x y0 c} $RISERS {
+# ================================================================ spines, risers and bars: x beside the rings
+# spines (metal3) just outside the rings, P nets left and N nets mirrored right, shared nets on both sides
+set SPL {OUTP FP XP SP RAP RBP CBP CAP VSS VDD IB VBP VCN VCP CMC TAIL}
+set XSP [expr {$HW + 0.9}]
+set XRIS [expr {$XSP + 0.9*[llength $SPL] + 1.0}]    ;# the array's bottom-plate risers beyond the spines
+# the res_high_po bars beyond the risers and a VSS shield (metal4, the riser slot 3): without it OUTN's outer
+# riser took 1 fF more from the VDD bar's riser beside it than OUTP's from VCNR's, which rises only to C5
+set XBAR [expr {$XRIS + 4*1.2 + 2.0}]
+
+# ================================================================ array tracks
+# column tracks (metal4) from their lowest tab up to their net's track in C4, each riser up to its twin's
+# track too; bottom-plate row tracks (metal3) out to a riser beside the array on their own side
+proc land {x net c side} {
+    # metal4 riser end on net's track in channel c: via3, metal3 towards the outside, via2
     set t [ty $c $net]
-    R m4 [expr {$x-0.4}] [expr {$y0-0.4}] [expr {$x+0.4}] [expr {$t+0.4}]
     V3 $x $t
-    R m3 [expr {$x-0.19}] [expr {$t-0.165}] [expr {$x+0.615}] [expr {$t+0.165}]
-    V2 [expr {$x+0.45}] $t
+    set xv [expr {$x + 0.45*$side}]
+    R m3 [expr {min($x,$xv)-0.245}] [expr {$t-0.165}] [expr {max($x,$xv)+0.245}] [expr {$t+0.165}]
+    V2 $xv $t
     use $c $net $x
-    use $c $net [expr {$x+0.45}]
+    use $c $net $xv
+}
+foreach key [array names COLUSE] {
+    lassign [split $key ,] net x
+    set ys [lsort -real $COLUSE($key)]
+    set side [expr {$x < $XC ? -1 : 1}]
+    set ttop [expr {max([ty C4 $net], [ty C4 [tw $net]]) + 0.4}]
+    R m4 [expr {$x-0.4}] [expr {[lindex $ys 0]-1.0}] [expr {$x+0.4}] $ttop
+    land $x $net C4 $side
+}
+# side risers, from the array outward: L., then the row-2 outer units' OUT., then rows 1 and 3's OUT.
+array set RIS {LP 0 OUTN 1 OUTP 2}
+foreach key [array names ROWUSE] {
+    lassign [split $key ,] net t
+    set xs $ROWUSE($key)
+    if {[lindex $xs 0] < $XC} { set side -1; set pn $net } else { set side 1; set pn [tw $net] }
+    set xr [expr {$XC + $side*($XRIS + 1.2*$RIS($pn))}]
+    set xs [lsort -real $xs]
+    if {$side < 0} { set xa [expr {$xr-0.4}]; set xb [expr {[lindex $xs end]+1.0}] } else {
+        set xa [expr {[lindex $xs 0]-1.0}]; set xb [expr {$xr+0.4}] }
+    R m3 $xa [expr {$t-0.4}] $xb [expr {$t+0.4}]
+    V3 $xr $t
+    lappend SRIS($net,$xr) $t
+}
+foreach key [array names SRIS] {
+    lassign [split $key ,] net xr
+    set ys [lsort -real $SRIS($key)]
+    set side [expr {$xr < $XC ? -1 : 1}]
+    set ttop [expr {max([ty C4 $net], [ty C4 [tw $net]]) + 0.4}]
+    R m4 [expr {$xr-0.4}] [expr {[lindex $ys 0]-0.4}] [expr {$xr+0.4}] $ttop
+    land $xr $net C4 $side
+}
+# the VSS shields between the risers and the bars, as high as the risers, on VSS of C4
+foreach side {-1 1} {
+    set xr [expr {$XC + $side*($XRIS + 3*1.2)}]
+    R m4 [expr {$xr-0.4}] [expr {[rowtrack 0 hi]-0.4}] [expr {$xr+0.4}] [expr {[ty C4 VSS]+0.4}]
+    land $xr VSS C4 $side
+}
+# the array's VSS ring to VSS_0, the lowest track of C5, on metal2 on the axis
+R m2 [expr {$XC-0.25}] $ry2 [expr {$XC+0.25}] [ty C5 VSS_0]
+use C5 VSS_0 $XC
+
+# ================================================================ res_high_po bars (cascode bias)
+# XRCN1 VSS-VCNR1 and XRCN0 VCNR1-VCNR left, XRCP0 VDD-VCPR1 and XRCP1 VCPR1-VCPR mirrored right: W 0.35, L 125
+# (body 124.84 between the 2.16 um contact heads; Magic reads the body plus 0.16). Each pair is joined at the
+# bottom; the top ends rise on metal4 into their channels.
+set RB 8.0
+set RT [expr {$RB + 124.84}]
+set BARS [list [expr {$XC-$XBAR-2.0}] VSS C5 [expr {$XC-$XBAR}] VCNR C5 \
+               [expr {$XC+$XBAR}] VDD C2 [expr {$XC+$XBAR+2.0}] VCPR C1]
+foreach {x net c} $BARS {
+    R ppolyres [expr {$x-0.175}] $RB [expr {$x+0.175}] $RT
+    R xpc [expr {$x-0.175}] [expr {$RB-2.16}] [expr {$x+0.175}] $RB
+    R xpc [expr {$x-0.175}] $RT [expr {$x+0.175}] [expr {$RT+2.16}]
+    R mcon [expr {$x-0.095}] [expr {$RB-2.075}] [expr {$x+0.095}] [expr {$RB-0.085}]
+    R mcon [expr {$x-0.095}] [expr {$RT+0.085}] [expr {$x+0.095}] [expr {$RT+2.075}]
+    R m1 [expr {$x-0.125}] [expr {$RB-2.135}] [expr {$x+0.125}] [expr {$RB-0.025}]
+    R m1 [expr {$x-0.125}] [expr {$RT+0.025}] [expr {$x+0.125}] [expr {$RT+2.135}]
+    set y1 [expr {$RT + 1.2}]
+    V1 $x $y1
+    R m2 [expr {$x-0.185}] [expr {$y1-0.16}] [expr {$x+0.185}] [expr {$y1+0.635}]
+    V2 $x [expr {$y1+0.45}]
+    R m3 [expr {$x-0.19}] [expr {$y1+0.285}] [expr {$x+0.19}] [expr {$y1+1.09}]
+    V3 $x [expr {$y1+0.9}]
+    R m4 [expr {$x-0.4}] [expr {$y1+0.5}] [expr {$x+0.4}] [expr {[ty $c $net]+0.4}]
+    land $x $net $c [expr {$x < $XC ? 1 : -1}]
+}
+foreach {xa xb} [list [expr {$XC-$XBAR-2.0}] [expr {$XC-$XBAR}] [expr {$XC+$XBAR}] [expr {$XC+$XBAR+2.0}]] {
+    R m1 [expr {$xa-0.125}] [expr {$RB-1.6}] [expr {$xb+0.125}] [expr {$RB-0.6}]
 }
 
-# ================================================================ spine (metal3) joining a net's channels
-set SPINE {VDD VSS XP XN TAIL VBP VCP VCN FP FN OUTP OUTN IB SP SN}
-set k 0
-foreach net $SPINE {
-    set xs [expr {131.0 + 0.9*$k}]
+# ================================================================ MIMs above the n-well, landing in C0
+# CIBD (IB over VSS) on the axis; CSP (CBP over CAP), CCP (CMC over OUTP), CRP (RBP over RAP) leftwards, CSN,
+# CCN, CRN mirrored. Each bottom plate drops a metal3 tab onto its track; each top plate a metal4 tab to 1.6
+# below the capm (capm.11), then metal3 to its track. Tabs of twins run on to the lower of their two tracks.
+set YCM [expr {$YNRT + 0.29 + 2.4}]
+set MIMS [list 22.2 [expr {$XC - 11.1}] IB VSS 1 \
+               6.9  [expr {$XC - 11.1 - 1.55 - 6.9}] CBP CAP 1 \
+               15.6 [expr {$XC - 11.1 - 2*1.55 - 6.9 - 15.6}] CMC OUTP 1 \
+               15.6 [expr {$XC - 11.1 - 3*1.55 - 6.9 - 2*15.6}] RBP RAP 1]
+foreach {s x top bot side} [lrange $MIMS 5 end] {
+    lappend MIMS $s [expr {2*$XC - $x - $s}] [tw $top] [tw $bot] -1
+}
+proc drop {lay net x ytop w} {
+    set t [ty C0 $net]
+    set tb [expr {min($t, [ty C0 [tw $net]]) - 0.2}]
+    R $lay [expr {$x-$w/2.0}] $tb [expr {$x+$w/2.0}] $ytop
+    V2 $x $t
+    use C0 $net $x
+}
+foreach {s x top bot side} $MIMS {
+    mim $x $YCM $s
+    set xm [expr {$x + $s/2.0}]
+    set d [expr {$s > 10 ? 2.0 : 1.2}]
+    set xb [expr {$xm - $d*$side}]
+    set xt [expr {$xm + $d*$side}]
+    drop m3 $bot $xb $YCM 0.6
+    set yv [expr {$YCM - 1.6}]
+    R m4 [expr {$xt-0.5}] [expr {$yv-0.3}] [expr {$xt+0.5}] [expr {$YCM+1.0}]
+    V3 $xt $yv
+    drop m3 $top $xt [expr {$yv+0.2}] 0.6
+}
+
+# ================================================================ spines (metal3) joining a net's channels
+# a spine visits its net's tracks (NET and NET_k) and spans its twin's tracks too
+proc spine {net xs} {
+    global CH TR
     set ys {}
+    set n 0
     foreach c {C0 C1 C2 C3 C4 C5} {
-        if {[info exists TR($c,$net)]} {
-            set t [ty $c $net]
+        foreach e [lrange $CH($c) 1 end] {
+            if {[base $e] ne $net} { continue }
+            if {![info exists TR($c,$e)]} { continue }
+            set t [ty $c $e]
             V2 $xs $t
-            use $c $net $xs
+            use $c $e $xs
             lappend ys $t
+            incr n
         }
+        if {[tw $net] ne $net && [info exists TR($c,[tw $net])]} { lappend ys [ty $c [tw $net]] }
     }
-    if {[llength $ys] < 2} { error "spine net $net reaches [llength $ys] channel" }
+    if {$n < 2} { error "spine net $net reaches $n track" }
     set ys [lsort -real $ys]
     R m3 [expr {$xs-0.2}] [expr {[lindex $ys 0]-0.2}] [expr {$xs+0.2}] [expr {[lindex $ys end]+0.2}]
+}
+# shield tracks (NET_k) span the whole width between the spines, so that both twins see them alike
+set XSH [expr {$XSP + 0.9*[llength $SPL]}]
+foreach c {C0 C1 C2 C3 C4 C5} {
+    foreach e [lrange $CH($c) 1 end] {
+        if {$e ne [base $e]} { use $c $e [expr {$XC - $XSH}]; use $c $e [expr {$XC + $XSH}] }
+    }
+}
+set k 0
+foreach a $SPL {
+    spine $a [expr {$XC - $XSP - 0.9*$k}]
+    spine [tw $a] [expr {$XC + $XSP + 0.9*$k}]
     incr k
 }
-# the rings take their supply where the supply tracks cross their right side
-foreach {c net} {C1 VDD C2 VDD C4 VSS C5 VSS} { V1 [expr {$XRR-0.145}] [ty $c $net]; use $c $net [expr {$XRR-0.145}] }
-
+# the rings take their supply where the supply tracks cross their sides
+foreach {c net} {C1 VDD C2 VDD C4 VSS C5 VSS} {
+    foreach xr [list [expr {$XRL+0.145}] [expr {$XRR-0.145}]] { V1 $xr [ty $c $net]; use $c $net $xr }
+}
 # unconnected phase ports (P2D, P2DB are in the subcircuit's port list only): short labelled pieces
-use C3 P2D 3.0
-use C3 P2D 4.0
-use C3 P2DB 3.0
-use C3 P2DB 4.0
+foreach n {P2D P2DB} { use C3 $n [expr {$XC-1.0}]; use C3 $n [expr {$XC+1.0}] }
 
-# ================================================================ the tracks themselves
+# ================================================================ twins: equal stubs, mirrored tracks
+# a strip's metal1 stub runs on down to its twin's track when that lies lower; a gate's metal3 stub on up
+foreach st $STUB {
+    lassign $st lay c net x
+    set b [tw $net]
+    if {$b eq $net} { continue }
+    set t [ty $c $net]
+    set tb [ty $c $b]
+    if {$lay eq "m1" && $tb < $t} { R m1 [expr {$x-0.115}] [expr {$tb-0.16}] [expr {$x+0.115}] $t }
+    if {$lay eq "m3" && $tb > $t} { R m3 [expr {$x-0.165}] $t [expr {$x+0.165}] [expr {$tb+0.165}] }
+}
+# each twin track spans the mirror image of the union of the two, a net of no twin its own mirror image
+foreach key [array names TR] {
+    lassign [split $key ,] c net
+    set b [tw $net]
+    if {![info exists TR($c,$b)]} { continue }
+    set m {}
+    foreach x $TR($c,$b) { lappend m [mx $x] }
+    set TR($key) [concat $TR($key) $m]
+}
 foreach key [array names TR] {
     lassign [split $key ,] c net
     set xs [lsort -real $TR($key)]

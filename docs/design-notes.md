@@ -383,7 +383,10 @@ sky130A) unless a line says otherwise, and name the run that gave them.
 - **Estimates removed.** The schematic's eight estimated bottom-plate capacitors (CW_bp_*, 15 to 85 fF) are
   gone from pulsdm_integ1.sch: the extracted layout carries those plates, and an ideal element would fail
   LVS. The wire loads between blocks in pulsdm_top stay until the macro is drawn.
-- **Seen, not yet explained.** On the extracted block the output common mode walks 0.885 to 0.913 V over
+- **Redrawn as mirror twins** (2026-12-24; section "Integrator 1's twins" below): the floor plan above is
+  the first draw's. The block is now drawn about one vertical axis, the other MIMs in a row above the OTA
+  and the four bars split two a side. Area 46,664 um2, wiring capacitance 3,125 fF.
+- **Seen on the first draw, not explained then.** On the extracted block the output common mode walked 0.885 to 0.913 V over
   the +-1 V differential sweep of ota1_gain at tt, against 0.8991 to 0.8995 V on the schematic; the wire
   capacitances are unequal between the halves (CMC to OUTP 32.3 fF against 28.4 fF to OUTN; LN to OUTN
   13.4 fF against 2.8 fF LP to OUTP). It is inside the 20 mV CMFB budget at tt; the other corners were not
@@ -555,11 +558,48 @@ sky130A) unless a line says otherwise, and name the run that gave them.
 - **Second attempt (not kept):** SP SN TAIL VDD XP XN OUTP OUTN VCPR VCP VBP, so that SN lies beside TAIL,
   not VDD: SN to TAIL 9.75 against SP to TAIL 1.78 fF, TAIL to XN 14.2 against TAIL to XP 0.5; integ1_psrr
   at tt, nominal, 75.42 dB (x_eq 3.39 uV). TAIL moves with the supply too.
-- **Still open.** The twins do not match within 1 % or 0.5 fF (the list above, less SP to VBP); the
-  channels need a mirrored order (each net's neighbours the twins of its twin's), as integ2 and the
-  comparator are drawn. The 40 psrr samples of the CI run of commit 9fe37ee (clean clone, after the first fix): 73.7 to 91.2 dB
+- **Still open after the first fix.** The twins did not match within 1 % or 0.5 fF (the list above, less SP
+  to VBP); the channels needed a mirrored order (each net's neighbours the twins of its twin's), as integ2 and
+  the comparator are drawn. The 40 psrr samples of the CI run of commit 9fe37ee (clean clone, after the first fix): 73.7 to 91.2 dB
   (tt 82.8 to 91.2, ss_cold 77.5 to 87.1, ss_hot 75.9 to 84.2, ff_cold 75.8 to 88.3, ff_hot 73.7 to 83.7),
   against 66.9 to 75.6 dB in the CI run of 520e87a; every record accepted.
+
+- **Mirror-twin redraw (2026-12-24, kept).** layout/pulsdm_integ1.tcl draws the block about one vertical
+  axis: each device of the P half has its twin in the N half mirrored (strips reversed, nets exchanged);
+  devices the halves share (PMOS sources, NMOS sinks, the input pair, the outputs' reset gate) are islands on
+  the axis that are their own mirror image; devices with no twin sit 2 um beyond the outermost twins; in
+  every channel the twin tracks are nested about the centre, each block of twins between two tracks of one
+  quiet net (VSS or VDD), twin tracks of mirrored span; spines, risers and array tabs mirrored; the
+  res_high_po bars two a side. Kept from before: the Cs1/Ci1 unit map (its own mirror image with P and N
+  exchanged), the 18 dummies, the input pair A B B A A B with its dummy poly, the PMOS sources
+  common-centroid over rows P1 and P2, every device size.
+  - **Twin table** (layout/integ1_twins.py on `signoff extract signoff/integ1.toml pulsdm_integ1`; each net
+    and its twin, totals and each neighbour, marked beyond max(1 %, 0.5 fF)): 81 rows marked before, 0 after.
+    Totals after: SP/SN 320.73/320.93 fF, LP/LN 95.16/95.11, RP/RN 64.67/64.74, OUTP/OUTN 429.70/430.23,
+    FP/FN 38.34/38.40, XP/XN 32.71/32.71, CBP/CBN 41.98/42.19, VREFP/VREFN 9.87/10.25 (0.38 fF, inside 0.5).
+    tests/test_integ1_twins.py holds it.
+  - **integ1_psrr at tt, nominal** (`signoff sim signoff/pulsdm.toml integ1_psrr --corner tt --samples 0`,
+    the four drawn leaves extracted, old and new script run side by side in two trees, 2026-12-24): 82.79 dB
+    before, 91.63 dB after; |X_eq(1 kHz)| 1.451 uV before, 0.524 uV after; v1_peak 0.2406 and 0.2400 V.
+    The 40 mismatch samples are in the CI run that the README's table names.
+  - ota1_gain (signoff/integ1.toml, `signoff run signoff/integ1.toml -j 1`, SIGNOFF PASS): 76.47 / 75.38 /
+    76.08 / 76.82 / 77.27 dB (76.49 / 75.40 / 76.11 / 76.83 / 77.29 before).
+  - **Failures on the way.** (1) OUTN carried 9.51 fF to VDD against OUTP's 8.51 fF: on the right the VDD
+    bar's metal4 riser (up to C2) ran 2 um beside OUTN's outer riser, where on the left VCNR's stops at C5; a
+    VSS metal4 shield in a fourth riser slot on both sides, the bars 2 um beyond it (8.76 / 8.80 fF). (2)
+    Devices with no twin 1 um beside the outermost twins (OUTP-CMC 25.60 against 25.89 fF, XP-VCP 0.71
+    against 0.45): moved 2 um further out, the pull-downs turned so that their VSS strips face the twins. (3)
+    The table first counted the floating dummy poly lines (nets NET_x_y) as having no twin: a floating piece's
+    twin is now the floating piece at the same height nearest its mirror image.
+  - **Given up for it.** The NMOS sinks were FP FN FN FP, common-centroid on one gate line; mirrored, they are
+    FP FP FN FN FP FP FN FN, whose centroids lie 16.6 um apart (a row that is its own mirror image with P and
+    N exchanged cannot also put both centroids on the axis). A linear gradient across the sinks now shows as
+    an OTA1 offset, which signoff's mismatch samples do not model; an offset of the first integrator moves the
+    bitstream's mean at DC (rows function and function_tt hold the mean on nominal devices) and lies below the
+    signal band's 0.5 Hz edge, but a gradient's share of it is not measured.
+    Crossing the sinks over two rows, as integ2 does, would restore the common centroid; not done.
+  - The wiring went up 14 % (773 capacitor pairs from 679), which makes a whole-core timepoint a little
+    dearer; not measured apart.
 
 ## Integrator 2, the bias and the comparator drawn (layout/pulsdm_integ2.tcl, pulsdm_bias.tcl, pulsdm_comp.tcl)
 
