@@ -1,6 +1,7 @@
 # devices.tcl: painting procedures for kit devices and their contacts, shared by the layout scripts
 # (sourced by layout/pulsdm_<cell>.tcl). Kit devices only: a MOSFET island, a MIM unit, a tap ring or bar,
-# vias and a dummy poly line; no placement or routing is decided here. Units are um on a 5 nm grid.
+# vias and a dummy poly line, and rows of mirror twins (a device and its mirror image about the axis, in the
+# order the script lists them); no other placement or routing is decided here. Units are um on a 5 nm grid.
 #
 # Channels: a script declares CH(name) = {base net net ...}; a track's centre is base + 0.25 + 0.5 * index.
 # mos drops each strip and gate onto its net's track in a channel and records the stub's x in TR(ch,net);
@@ -195,4 +196,74 @@ proc labelnet {net idx channels} {
         }
     }
     error "no track to label $net"
+}
+
+# ---------------------------------------------------------------- mirror twins about the script's axis XC
+# TWIN(net) names each net's twin (set by the script); tw and twl map a net and a strip list to the twin's (a
+# strip list read from the other end). An item is {kind W L P strips gates} (kind n nlvt p plvt) or
+# {tg Wn Wp strips gates-n gates-p}: a transmission gate, its nlvt half in row NS (y yNS) and its plvt half in
+# row P3 (y yP3) above it on the same strips. row paints a row of items in the order the script lists them:
+# the centre items side by side on XC, each twin item outward with its mirror image at the mirror place (P
+# half left, N half right), then the items of no twin outward left and right, XGAP beyond the twins; it
+# returns the centre group's left edge. Stubs go into STUB {m1|m3 channel net x}, so that a script can make
+# each twin's stub as long as its twin's; ROWX(y) gathers each row's island edges.
+proc tw {n} { global TWIN; if {[info exists TWIN($n)]} { return $TWIN($n) }; return $n }
+proc twl {lst} { set r {}; foreach n [lreverse $lst] { lappend r [tw $n] }; return $r }
+proc iwid {it} {
+    if {[lindex $it 0] eq "tg"} { return [expr {0.29 + [llength [lindex $it 4]]*0.84}] }
+    return [expr {0.29 + [llength [lindex $it 5]]*[lindex $it 3]}]
+}
+proc imirror {it} {
+    if {[lindex $it 0] eq "tg"} {
+        lassign $it k wn wp st gn gp
+        return [list tg $wn $wp [twl $st] [twl $gn] [twl $gp]]
+    }
+    lassign $it k w l p st g
+    return [list $k $w $l $p [twl $st] [twl $g]]
+}
+proc dev {kind x0 y0 W L P strips gates sdch gch {link ""}} {
+    global STUB
+    set j 0
+    foreach s $strips {
+        if {$link eq ""} { lappend STUB [list m1 $sdch $s [expr {$x0 + 0.145 + $j*$P}]] }
+        incr j
+    }
+    set i 0
+    foreach g $gates { lappend STUB [list m3 $gch $g [expr {$x0 + 0.145 + ($i + 0.5)*$P}]]; incr i }
+    return [mos $kind $x0 $y0 $W $L $P $strips $gates $sdch $gch $link]
+}
+proc iput {it x0 y sdch gch} {
+    global yNS yP3 ROWX
+    if {[lindex $it 0] eq "tg"} {
+        lassign $it k wn wp st gn gp
+        dev nlvt $x0 $yNS $wn 0.15 0.84 $st $gn C4 C3
+        set x1 [dev plvt $x0 $yP3 $wp 0.35 0.84 $st $gp - C2 [expr {$yNS + $wn}]]
+    } else {
+        lassign $it k w l p st g
+        set x1 [dev $k $x0 $y $w $l $p $st $g $sdch $gch]
+    }
+    lappend ROWX($y) $x0 $x1
+    return $x1
+}
+proc row {y sdch gch centre twins lefts rights} {
+    global XC GAP XGAP
+    set wc 0
+    foreach it $centre { set wc [expr {$wc + [iwid $it] + $GAP}] }
+    set wc [expr {max($wc - $GAP, 0)}]
+    set xl0 [expr {$XC - $wc/2.0}]
+    set x $xl0
+    foreach it $centre { set x [expr {[iput $it $x $y $sdch $gch] + $GAP}] }
+    set off [expr {$wc/2.0 + $GAP}]
+    foreach it $twins {
+        set w [iwid $it]
+        iput $it [expr {$XC - $off - $w}] $y $sdch $gch
+        iput [imirror $it] [expr {$XC + $off}] $y $sdch $gch
+        set off [expr {$off + $w + $GAP}]
+    }
+    set off [expr {$off + $XGAP}]
+    set xl [expr {$XC - $off}]
+    foreach it $lefts { set xl [expr {$xl - [iwid $it]}]; iput $it $xl $y $sdch $gch; set xl [expr {$xl - $GAP}] }
+    set xr [expr {$XC + $off}]
+    foreach it $rights { set xr [expr {[iput $it $xr $y $sdch $gch] + $GAP}] }
+    return $xl0
 }

@@ -41,8 +41,6 @@ source [file join [file dirname [info script]] devices.tcl]
 array set TWIN {}
 foreach {a b} {FP FN XP XN OUTP OUTN SP SN LP LN RP RN INP INN CAP CAN CBP CBN RAP RAN RBP RBN
                RXP RXN RYP RYN VREFP VREFN} { set TWIN($a) $b; set TWIN($b) $a }
-proc tw {n} { global TWIN; if {[info exists TWIN($n)]} { return $TWIN($n) }; return $n }
-proc twl {lst} { set r {}; foreach n [lreverse $lst] { lappend r [tw $n] }; return $r }
 # a second track of a quiet net (shield) is named NET_k; it is the net NET
 proc base {n} { regsub {_[0-9]+$} $n {} n; return $n }
 proc mx {x} { global XC; return [expr {2*$XC - $x}] }
@@ -159,78 +157,18 @@ set yP1 [expr {[chtop C1] + 0.45}]
 lset CH(C0) 0 [expr {$yP1 + 6.4 + 1.7}]
 set YNRT [expr {[chtop C0] + 0.3}]           ;# n-tap ring, upper side
 
-# Row procedures as in layout/pulsdm_integ2.tcl (iwid, imirror, dev, iput; row here with one centre island),
-# candidates for a shared file: an item is {kind W L P strips gates}, or {tg Wn Wp strips gates-n gates-p}, a
-# transmission gate whose nlvt half sits in row NS and its plvt half in row P3 above it on the same strips.
-proc iwid {it} {
-    if {[lindex $it 0] eq "tg"} { return [expr {0.29 + [llength [lindex $it 4]]*0.84}] }
-    return [expr {0.29 + [llength [lindex $it 5]]*[lindex $it 3]}]
-}
-proc imirror {it} {
-    if {[lindex $it 0] eq "tg"} {
-        lassign $it k wn wp st gn gp
-        return [list tg $wn $wp [twl $st] [twl $gn] [twl $gp]]
-    }
-    lassign $it k w l p st g
-    return [list $k $w $l $p [twl $st] [twl $g]]
-}
-# one island through mos, its stubs recorded so that twins' stubs are made equal: STUB = {m1|m3 channel net x}
-proc dev {kind x0 y0 W L P strips gates sdch gch {link ""}} {
-    global STUB
-    set j 0
-    foreach s $strips {
-        if {$link eq ""} { lappend STUB [list m1 $sdch $s [expr {$x0 + 0.145 + $j*$P}]] }
-        incr j
-    }
-    set i 0
-    foreach g $gates { lappend STUB [list m3 $gch $g [expr {$x0 + 0.145 + ($i + 0.5)*$P}]]; incr i }
-    return [mos $kind $x0 $y0 $W $L $P $strips $gates $sdch $gch $link]
-}
+# Rows of mirror twins: iwid, imirror, dev, iput and row of layout/devices.tcl (an item is {kind W L P strips
+# gates}, or {tg Wn Wp strips gates-n gates-p}); STUB records the stubs, so that twins' stubs are made equal.
 set STUB {}
 set GAP 1.0
 set XGAP 0.0
-proc iput {it x0 y sdch gch} {
-    global yNS yP3 ROWX
-    if {[lindex $it 0] eq "tg"} {
-        lassign $it k wn wp st gn gp
-        dev nlvt $x0 $yNS $wn 0.15 0.84 $st $gn C4 C3
-        set x1 [dev plvt $x0 $yP3 $wp 0.35 0.84 $st $gp - C2 [expr {$yNS + $wn}]]
-    } else {
-        lassign $it k w l p st g
-        set x1 [dev $k $x0 $y $w $l $p $st $g $sdch $gch]
-    }
-    lappend ROWX($y) $x0 $x1
-    return $x1
-}
-# a row: the centre island on XC, twin items outward (P half left, its mirror right), then the items of no
-# twin, one set outward on the left and one on the right, XGAP further out; returns the centre island's left
-# edge
-proc row {y sdch gch centre twins lefts rights} {
-    global XC GAP XGAP
-    set wc [iwid $centre]
-    set xl0 [expr {$XC - $wc/2.0}]
-    iput $centre $xl0 $y $sdch $gch
-    set off [expr {$wc/2.0 + $GAP}]
-    foreach it $twins {
-        set w [iwid $it]
-        iput $it [expr {$XC - $off - $w}] $y $sdch $gch
-        iput [imirror $it] [expr {$XC + $off}] $y $sdch $gch
-        set off [expr {$off + $w + $GAP}]
-    }
-    set off [expr {$off + $XGAP}]
-    set xl [expr {$XC - $off}]
-    foreach it $lefts { set xl [expr {$xl - [iwid $it]}]; iput $it $xl $y $sdch $gch; set xl [expr {$xl - $GAP}] }
-    set xr [expr {$XC + $off}]
-    foreach it $rights { set xr [expr {[iput $it $xr $y $sdch $gch] + $GAP}] }
-    return $xl0
-}
 
 # ---- NB: NMOS sinks (L 8) on gate IB, VBP | FP FP FN FN FP FP FN FN | VCP, its own mirror image; the CMFB
 # sinks (gate CMC) and the cascodes as twins; the IB diode left, the VCN diode right, 2 um further out (at
 # 1 um OUTN took 0.37 fF more of the VCN diode than OUTP of the IB diode)
 set XGAP 2.0
 set x [row $yNB C5 C4 \
-    {n 4.2 8 8.29 {VBP VSS FP VSS FN VSS FP VSS FN VSS VCP} {IB IB IB IB IB IB IB IB IB IB}} \
+    [list {n 4.2 8 8.29 {VBP VSS FP VSS FN VSS FP VSS FN VSS VCP} {IB IB IB IB IB IB IB IB IB IB}}] \
     [list {n 4.2 8 8.29 {FP VSS} {CMC}} {n 6.4 1 1.29 {OUTP FP} {VCN}}] \
     [list {n 4.2 8 8.29 {IB VSS} {IB}}] \
     [list {n 3.2 1 1.29 {VCN VCNR} {VCN}}]]
@@ -244,7 +182,7 @@ dpoly [mx [expr {$x-0.1}]] [mx [expr {$x-0.6}]] $yNB 4.2
 # 1.8 um from the outer twins gave OUTP 0.25 fF more to IB and OUTN 0.3 fF more to CMC
 set XGAP 2.0
 row $yNS C4 C3 \
-    {tg 1 2 {OUTP OUTN} {RST} {RSTB}} \
+    [list {tg 1 2 {OUTP OUTN} {RST} {RSTB}}] \
     [list {n 0.42 0.15 0.84 {SP VCMI} {RST}} \
           {n 1 0.15 0.84 {VCMI RP SP} {P1 P2}} \
           {tg 2 4 {INP LP VREFP} {P1D DACP} {P1DB DACPB}} \
@@ -263,7 +201,7 @@ set XGAP 0.0
 # XP | XN) on gate VBP; the VBP diode left, VCN's source right
 set GAP 2.5
 set x [row $yP2 C2 C1 \
-    {plvt 10 1 1.29 {FP TAIL FN TAIL FP TAIL FN} {SP SN SN SP SP SN}} \
+    [list {plvt 10 1 1.29 {FP TAIL FN TAIL FP TAIL FN} {SP SN SN SP SP SN}}] \
     [list {p 4.2 4 4.29 {VDD XN VDD TAIL VDD} {VBP VBP VBP VBP}}] \
     [list {p 4.2 4 4.29 {VDD VBP VDD} {VBP VBP}}] \
     [list {p 4.2 4 4.29 {VDD VCN VDD} {VBP VBP}}]]
@@ -275,8 +213,8 @@ dpoly [mx [expr {$x-0.1}]] [mx [expr {$x-1.1}]] $yP2 10
 # the VCP diode left, the power-down pull-ups right, 2 um further out (XP took 0.27 fF more of VCP than XN)
 set XGAP 2.0
 set x [row $yP1 C1 C0 \
-    {p 4.2 4 4.29 {VDD XP VDD TAIL VDD TAIL VDD TAIL VDD TAIL VDD XN VDD}
-                  {VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP}} \
+    [list {p 4.2 4 4.29 {VDD XP VDD TAIL VDD TAIL VDD TAIL VDD TAIL VDD XN VDD}
+                  {VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP}}] \
     [list {p 6.4 1 1.29 {XP OUTP} {VCP}}] \
     [list {p 3.2 1 1.29 {VCPR VCP} {VCP}}] \
     [list {p 0.42 0.15 0.84 {VBP VDD VCP} {PDB PDB}}]]

@@ -40,8 +40,6 @@ source [file join [file dirname [info script]] devices.tcl]
 array set TWIN {}
 foreach {a b} {FP FN XP XN OUTP OUTN SP SN LP LN RP RN DP DN INP INN CAP CAN CBP CBN RAP RAN RBP RBN
                RXP RXN RYP RYN VREFP VREFN} { set TWIN($a) $b; set TWIN($b) $a }
-proc tw {n} { global TWIN; if {[info exists TWIN($n)]} { return $TWIN($n) }; return $n }
-proc twl {lst} { set r {}; foreach n [lreverse $lst] { lappend r [tw $n] }; return $r }
 
 # ================================================================ capacitor array
 # Unit map (P columns 0 2 4 from the left; the N columns 5 3 1 hold the mirror image, the same kinds):
@@ -197,73 +195,14 @@ set yP1 [expr {[chtop C1] + 0.45}]
 lset CH(C0) 0 [expr {$yP1 + 1.6 + 1.7}]
 set YNRT [expr {[chtop C0] + 0.3}]           ;# n-tap ring, upper side
 
-# An item is {kind W L P strips gates} (kind n nlvt p plvt), or {tg Wn Wp strips gates-n gates-p}: a
-# transmission gate, its nlvt half in row NS and its plvt half in row P3 above it on the same strips.
-proc iwid {it} {
-    set k [lindex $it 0]
-    if {$k eq "tg"} { return [expr {0.29 + [llength [lindex $it 4]]*0.84}] }
-    return [expr {0.29 + [llength [lindex $it 5]]*[lindex $it 3]}]
-}
-proc imirror {it} {
-    if {[lindex $it 0] eq "tg"} {
-        lassign $it k wn wp st gn gp
-        return [list tg $wn $wp [twl $st] [twl $gn] [twl $gp]]
-    }
-    lassign $it k w l p st g
-    return [list $k $w $l $p [twl $st] [twl $g]]
-}
-# one island through mos (layout/devices.tcl), its stubs recorded for the twins' equal lengths:
-# STUB = {m1|m3 channel net x}
-proc dev {kind x0 y0 W L P strips gates sdch gch {link ""}} {
-    global STUB
-    set j 0
-    foreach s $strips {
-        if {$link eq ""} { lappend STUB [list m1 $sdch $s [expr {$x0 + 0.145 + $j*$P}]] }
-        incr j
-    }
-    set i 0
-    foreach g $gates { lappend STUB [list m3 $gch $g [expr {$x0 + 0.145 + ($i + 0.5)*$P}]]; incr i }
-    return [mos $kind $x0 $y0 $W $L $P $strips $gates $sdch $gch $link]
-}
+# Rows of mirror twins: iwid, imirror, dev, iput and row of layout/devices.tcl (an item is {kind W L P strips
+# gates}, kind n nlvt p plvt, or {tg Wn Wp strips gates-n gates-p}: a transmission gate, its nlvt half in row
+# NS and its plvt half in row P3 above it on the same strips); STUB records the stubs for the twins' equal lengths.
 set STUB {}
 set GAP 1.0
+set XGAP 0.0
 set XMIN 1e9
 set XMAX -1e9
-# paint an item with its lower left x at x0 in a row (y, channels) and return its right edge
-proc iput {it x0 y sdch gch} {
-    global yNS yP3 ROWX
-    if {[lindex $it 0] eq "tg"} {
-        lassign $it k wn wp st gn gp
-        dev nlvt $x0 $yNS $wn 0.15 0.84 $st $gn C4 C3
-        set x1 [dev plvt $x0 $yP3 $wp 0.35 0.84 $st $gp - C2 [expr {$yNS + $wn}]]
-    } else {
-        lassign $it k w l p st g
-        set x1 [dev $k $x0 $y $w $l $p $st $g $sdch $gch]
-    }
-    lappend ROWX($y) $x0 $x1
-    return $x1
-}
-# a row: centre items side by side centred on XC, twin items outward (P half left, N half mirrored right),
-# then the items of no twin outward on the left and on the right
-proc row {y sdch gch centre twins lefts rights} {
-    global XC GAP
-    set wc 0
-    foreach it $centre { set wc [expr {$wc + [iwid $it] + $GAP}] }
-    set wc [expr {max($wc - $GAP, 0)}]
-    set x [expr {$XC - $wc/2.0}]
-    foreach it $centre { set x [expr {[iput $it $x $y $sdch $gch] + $GAP}] }
-    set off [expr {$wc/2.0 + $GAP}]
-    foreach it $twins {
-        set w [iwid $it]
-        iput $it [expr {$XC - $off - $w}] $y $sdch $gch
-        iput [imirror $it] [expr {$XC + $off}] $y $sdch $gch
-        set off [expr {$off + $w + $GAP}]
-    }
-    set xl [expr {$XC - $off}]
-    foreach it $lefts { set xl [expr {$xl - [iwid $it]}]; iput $it $xl $y $sdch $gch; set xl [expr {$xl - $GAP}] }
-    set xr [expr {$XC + $off}]
-    foreach it $rights { set xr [expr {[iput $it $xr $y $sdch $gch] + $GAP}] }
-}
 
 # ---- NB2: the sinks' second half (L 5: FN | FP, crossed with NB's FP | FN), the VCN diodes (2 x L 15)
 row $yNB2 C6 C5 \
