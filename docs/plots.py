@@ -22,6 +22,8 @@ import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "docs"))
+from tables import VIEWS  # noqa: E402  what signoff/pulsdm.toml simulates extracted and as schematic
 
 
 def wakeup_plot(wave, out):
@@ -47,7 +49,7 @@ def wakeup_plot(wave, out):
     for a in ax:
         a.grid(alpha=0.3)
     ax[2].set_xlim(0, 120)
-    fig.suptitle("Wake-up, whole macro on transistors (integ1 extracted, others schematic), tt, 1.8 V, 27 C",
+    fig.suptitle("Wake-up, whole macro on transistors, tt, 1.8 V, 27 C\n(" + VIEWS.split(";")[0] + ")",
                  fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=90)

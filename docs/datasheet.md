@@ -55,7 +55,7 @@ bottom-plate (delayed left-plate phases).
 ![Integrator 1 as drawn (docs/integ1_layout.png, `make layout-png`)](integ1_layout.png)
 
 Drawn leaves (each by its own Magic Tcl script; areas from signoff's lvs of each configuration): integrator 1
-45,413 um2, integrator 2 16,022 um2, bias 17,902 um2, comparator 1,059 um2.
+46,664 um2 (its halves mirror twins), integrator 2 16,022 um2, bias 17,902 um2, comparator 1,059 um2.
 
 ![Integrator 2 as drawn (docs/integ2_layout.png)](integ2_layout.png)
 ![Bias as drawn (docs/bias_layout.png)](bias_layout.png)
@@ -192,11 +192,12 @@ Parameters printed by the model bench in the CI run of commit 7c1b888 on a clean
 ## Curves
 
 The plots are drawn by docs/plots.py from the runs of `make plots` (a recorded make target; run on
-2026-12-24: the model bench on commit 657f592, whose model and its bench are those of this release, and the
-wake-up bench again on commit 520e87a, the decks without device bypass), which simulates the model bench at ff_hot, the corner of the lowest sndr in the
-scratch runs of the model bench (87.88 dB), and the wake-up bench at tt, both through signoff. At ff_hot the
-model's SNDR against amplitude reads 53.9 dB at -40 dBFS, 74.0 at -20, 82.0 at -12, 87.9 at -6 and peaks at
-91.3 dB at -2 dBFS (2^20 points, make plots' log).
+2026-12-24 on the working tree of commit 2df7a35: integrators 1 (mirror twins) and 2, the bias and the
+comparator extracted, the clock generator schematic), which simulates the model bench at ff_hot, the corner
+of the lowest sndr in the CI run of 7c1b888 (87.88 dB), and the wake-up bench at tt, both through signoff. At
+ff_hot the model's SNDR against amplitude reads 54.0 dB at -40 dBFS, 74.0 at -20, 82.0 at -12, 87.9 at -6
+and peaks at 91.4 dB at -2 dBFS (2^20 points, make plots' log). The wake-up plot's middle panel is the bias
+core's current (RB's, read as V(VR)) in percent of its final value.
 
 ![Model output spectrum at -6 dBFS (docs/spectrum.png)](spectrum.png)
 
