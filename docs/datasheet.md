@@ -192,7 +192,7 @@ Parameters printed by the model bench in the CI run of commit 7c1b888 on a clean
 ## Curves
 
 The plots are drawn by docs/plots.py from the runs of `make plots` (a recorded make target; run on
-2026-12-24 on the working tree of commit 2df7a35: integrators 1 (mirror twins) and 2, the bias and the
+2026-12-24 on commit 97db9ca: integrators 1 (mirror twins) and 2, the bias and the
 comparator extracted, the clock generator schematic), which simulates the model bench at ff_hot, the corner
 of the lowest sndr in the CI run of 7c1b888 (87.88 dB), and the wake-up bench at tt, both through signoff. At
 ff_hot the model's SNDR against amplitude reads 54.0 dB at -40 dBFS, 74.0 at -20, 82.0 at -12, 87.9 at -6
