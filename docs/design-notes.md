@@ -312,6 +312,22 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   capacitances between the halves (design notes, "Integrator 1 drawn") plausibly set a floor that
   mismatch then moves little. Not traced further; the margin over 55 dB is 11.9 dB at the worst sample.
 
+- **Third look (2026-12-24, with the four drawn leaves extracted and integ1 as mirror twins).** The CI run
+  of commit 1db2fdc on a clean clone was stopped after 28 of its 40 integ1_psrr records: 6 were refused as
+  above (x_eq 2.39 V from its mean at one or two of 256 instants; ss_cold sample 5, ss_hot samples 2, 4, 5,
+  6 and 7), where the CI runs of 29e3f1b, 9fe37ee and 7c1b888 (comparator and integ2 schematic) refused
+  none. The 22 accepted read 62.5 to 95.8 dB (limit 55): tt 66.8 to 85.0, ss_cold 67.2 to 85.0, ss_hot
+  74.7 to 95.8, ff_cold 62.5 to 86.0 (samples 1 to 4). Samples with a DC x_eq of 3 to 7 mV (mismatch) carry
+  v1 peaks of 0.33 to 0.35 V and read 62 to 77 dB; those near zero carry 0.25 V and read 80 to 96 dB.
+  ss_hot sample 2, rerun alone from its own deck with Q, QB, CLKC, the DAC selects, OUTP2/OUTN2, P1, P2 and
+  DOUT also saved (/work/exp, not committed), followed another trajectory from the record's first instant
+  (the same alternating pattern, one cycle apart, v1 0.16 against 0.14 V), had no change of Q with CLKC low
+  in the 213 changes of Q it made, and gave a full record: 73.12 dB. So the refusals again follow the step
+  sequence, not the circuit; why the extracted leaves make them commoner (5 of 8 at ss_hot) is not shown.
+  The row is listed in signoff/pending (pulsdm:spec:integ1_psrr) with these figures; no setting is changed
+  untested. Next: a voltage-based truncation check or the default chgtol, each shown converged (L-1) and
+  counted over the 40 records with Q, QB and CLKC saved, with its cost.
+
 ## Supply-rejection record (design review L-2)
 
 - **What failed.** The deck's sampling instant (READY plus 64.5 periods less 20 ns) fell 9.5 ns before P1
