@@ -45,9 +45,11 @@ generator is still its schematic there. Integrator 1's halves are drawn as mirro
 twin match within 1 % or 0.5 fF on the extracted block (layout/integ1_twins.py, tests/test_integ1_twins.py),
 where 81 pairs did not before; integ1_psrr at tt on nominal devices went from 82.79 dB to 91.63 dB
 (|X_eq(1 kHz)| 1.45 to 0.52 uV; `signoff sim signoff/pulsdm.toml integ1_psrr --corner tt --samples 0`, the
-old and new layouts side by side, 2026-12-24, extracted leaves), and over the 40 mismatch samples from 71.2
-to 96.8 dB (CI run of commit 7c1b888, integ2, the bias and the comparator then schematic) to the range in
-the results table below. The clock generator was made lean for run time (90 transistors, one
+old and new layouts side by side, 2026-12-24, extracted leaves). Over the mismatch samples it read 71.2 to
+96.8 dB in the CI run of commit 7c1b888 (integ2, the bias and the comparator then schematic, all 40 records
+accepted) and 61.3 to 95.8 dB over the 34 records accepted in the CI run of commit 6fdba81; that run refused
+six records for the solver's latch flips (five at ss_hot), so the row is listed in signoff/pending (design
+notes, "Latch flips in the solver", third look). The clock generator was made lean for run time (90 transistors, one
 slow stage a delay chain; design notes, "Cost of a clock cycle, third look"): a whole-core cycle costs about
 0.77 of what it cost before in CPU time with integ1 alone extracted, and about 0.85 with the four leaves
 extracted (scratch 24-cycle dc_track runs at tt, eight side by side, 2026-12-24). The analog core above the leaves is hand SPICE (spice/pulsdm_top.spice), with estimated

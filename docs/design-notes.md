@@ -319,14 +319,21 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   none. The 22 accepted read 62.5 to 95.8 dB (limit 55): tt 66.8 to 85.0, ss_cold 67.2 to 85.0, ss_hot
   74.7 to 95.8, ff_cold 62.5 to 86.0 (samples 1 to 4). Samples with a DC x_eq of 3 to 7 mV (mismatch) carry
   v1 peaks of 0.33 to 0.35 V and read 62 to 77 dB; those near zero carry 0.25 V and read 80 to 96 dB.
-  ss_hot sample 2, rerun alone from its own deck with Q, QB, CLKC, the DAC selects, OUTP2/OUTN2, P1, P2 and
-  DOUT also saved (/work/exp, not committed), followed another trajectory from the record's first instant
-  (the same alternating pattern, one cycle apart, v1 0.16 against 0.14 V), had no change of Q with CLKC low
-  in the 213 changes of Q it made, and gave a full record: 73.12 dB. So the refusals again follow the step
-  sequence, not the circuit; why the extracted leaves make them commoner (5 of 8 at ss_hot) is not shown.
+  The CI run of commit 6fdba81 (the same circuit, all 40 records) refused the same six and accepted 34,
+  61.3 to 95.8 dB (tt 66.8 to 85.0, ss_cold 67.2 to 85.0, ss_hot 74.7 to 95.8, ff_cold 62.5 to 86.0,
+  ff_hot 61.3 to 90.3). `signoff sim signoff/pulsdm.toml integ1_psrr --corner ss_hot --samples 2` refuses
+  sample 2 again with the same numbers (x_eq 2.394 V off at n = 213). Its run.sp, rerun by plain ngspice in
+  a copy of its folder (/work/exp, not committed; plain, under stdbuf -oL with its absolute path as signoff
+  calls it, and once with Q, QB, CLKC, the DAC selects, OUTP2/OUTN2, P1, P2 and DOUT saved), gives one and
+  the same full record each time, 73.12 dB, whose trajectory differs from the first recorded cycle (the same
+  alternating pattern one cycle apart, v1 0.16 against 0.14 V) and shows no change of Q while CLKC is low.
+  What differs between signoff's invocation and the plain one is not found, so the refusal's cause is not
+  shown, and the rerun with Q saved says nothing about the refused trajectory; why the extracted leaves make
+  refusals commoner (5 of 8 at ss_hot) is not shown either.
   The row is listed in signoff/pending (pulsdm:spec:integ1_psrr) with these figures; no setting is changed
   untested. Next: a voltage-based truncation check or the default chgtol, each shown converged (L-1) and
-  counted over the 40 records with Q, QB and CLKC saved, with its cost.
+  counted over the 40 records with Q, QB and CLKC saved, with its cost; first, find what differs between
+  signoff's invocation of ngspice and a plain one.
 
 ## Supply-rejection record (design review L-2)
 
