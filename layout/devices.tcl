@@ -267,3 +267,28 @@ proc row {y sdch gch centre twins lefts rights} {
     foreach it $rights { set xr [expr {[iput $it $xr $y $sdch $gch] + $GAP}] }
     return $xl0
 }
+# after the rows: each strip's metal1 stub runs on down to its twin's track when that lies lower, each gate's
+# metal3 stub on up (STUB); each twin track spans the mirror image of the union of the two (TR)
+proc twinstubs {} {
+    global STUB
+    foreach st $STUB {
+        lassign $st lay c net x
+        set b [tw $net]
+        if {$b eq $net} { continue }
+        set t [ty $c $net]
+        set tb [ty $c $b]
+        if {$lay eq "m1" && $tb < $t} { R m1 [expr {$x-0.115}] [expr {$tb-0.16}] [expr {$x+0.115}] $t }
+        if {$lay eq "m3" && $tb > $t} { R m3 [expr {$x-0.165}] $t [expr {$x+0.165}] [expr {$tb+0.165}] }
+    }
+}
+proc twintracks {} {
+    global TR XC
+    foreach key [array names TR] {
+        lassign [split $key ,] c net
+        set b [tw $net]
+        if {![info exists TR($c,$b)]} { continue }
+        set m {}
+        foreach x $TR($c,$b) { lappend m [expr {2*$XC - $x}] }
+        set TR($key) [concat $TR($key) $m]
+    }
+}

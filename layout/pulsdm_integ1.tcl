@@ -403,24 +403,9 @@ foreach n {P2D P2DB} { use C3 $n [expr {$XC-1.0}]; use C3 $n [expr {$XC+1.0}] }
 
 # ================================================================ twins: equal stubs, mirrored tracks
 # a strip's metal1 stub runs on down to its twin's track when that lies lower; a gate's metal3 stub on up
-foreach st $STUB {
-    lassign $st lay c net x
-    set b [tw $net]
-    if {$b eq $net} { continue }
-    set t [ty $c $net]
-    set tb [ty $c $b]
-    if {$lay eq "m1" && $tb < $t} { R m1 [expr {$x-0.115}] [expr {$tb-0.16}] [expr {$x+0.115}] $t }
-    if {$lay eq "m3" && $tb > $t} { R m3 [expr {$x-0.165}] $t [expr {$x+0.165}] [expr {$tb+0.165}] }
-}
+twinstubs
 # each twin track spans the mirror image of the union of the two, a net of no twin its own mirror image
-foreach key [array names TR] {
-    lassign [split $key ,] c net
-    set b [tw $net]
-    if {![info exists TR($c,$b)]} { continue }
-    set m {}
-    foreach x $TR($c,$b) { lappend m [mx $x] }
-    set TR($key) [concat $TR($key) $m]
-}
+twintracks
 foreach key [array names TR] {
     lassign [split $key ,] c net
     set xs [lsort -real $TR($key)]

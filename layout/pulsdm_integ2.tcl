@@ -358,25 +358,10 @@ foreach {c net} {C1 VDD C2 VDD C4 VSS C5 VSS C6 VSS} {
 
 # ================================================================ twins: equal stubs, mirrored tracks
 # a strip's metal1 stub runs on down to its twin's track when that lies lower; a gate's metal3 stub on up
-foreach st $STUB {
-    lassign $st lay c net x
-    set b [tw $net]
-    if {$b eq $net} { continue }
-    set t [ty $c $net]
-    set tb [ty $c $b]
-    if {$lay eq "m1" && $tb < $t} { R m1 [expr {$x-0.115}] [expr {$tb-0.16}] [expr {$x+0.115}] $t }
-    if {$lay eq "m3" && $tb > $t} { R m3 [expr {$x-0.165}] $t [expr {$x+0.165}] [expr {$tb+0.165}] }
-}
+twinstubs
 # each twin track spans the mirror image of the union of the two, and a net of no twin its own mirror image,
 # so that the spines of twins cross the same tracks
-foreach key [array names TR] {
-    lassign [split $key ,] c net
-    set b [tw $net]
-    if {![info exists TR($c,$b)]} { continue }
-    set m {}
-    foreach x $TR($c,$b) { lappend m [expr {2*$XC - $x}] }
-    set TR($key) [concat $TR($key) $m]
-}
+twintracks
 
 # ================================================================ the tracks themselves
 foreach key [array names TR] {

@@ -15,7 +15,7 @@ README's results table with the run that made them.
 | DR-5 standard-Vt transmission gates stop conducting at ss_cold | lvt gates, Ron sweep, model term | benches/switch_ron.sp (project row switch_ron, 20 kohm, every corner); the model bench's ron deck gives Ron against voltage for the input, DAC and plate switches, and the model applies exp(-t/(Ron C)) to each sampled plate | met: ron_max_kohm at most 12.4 kohm at ss_cold (switch_ron, CI run of commit 520e87a; integ1's gates extracted, integ2's schematic); in the model the largest settling error is 3e-47 or less at every corner (model bench, scratch runs 2026-12-24), no effect on sndr |
 | DR-6 the SNR estimate is 6 dB optimistic at b = 1 | SNDR code prints both forms; miss listed | tests/test_sndr.py, first test: the ideal loop (model/ideal.py) at -10 dBFS, 2^20 samples, Hann, against the estimate as written and the reference's exact form; kept as a listed miss (xfail, signoff/pending sndr_estimate_test) | open, as planned: ideal loop 97.92 dB against 105.28 dB written (exact form 99.26) at OSR 256, and 83.13 against 90.23 (84.21) at OSR 128: misses of 7.36 and 7.10 dB against the 4 allowed (pytest in the CI run of commit 520e87a) |
 | DR-7 power-down needed a running clock; release not synchronised | asynchronous entry, synchronised release, latched CLK gate | rtl/pulsdm_seq.sv; benches/powerdown.sp (CLK running, stopped high, stopped low); rtl/tb/pulsdm_seq_tb.sv (row logic_bench): RST_N or EN dropped and raised at every cycle of the synchroniser and the count, at 12 places a cycle, never shortening the count; planted early count caught | met: ipd 0.97 to 2.3 nA at 70 C over the five corners (powerdown, transistors, integ1 extracted, CI run of commit 7c1b888; 4.8 to 6.8 nA in that of 520e87a before the lean clock generator); logic_bench failures 0 of about 3.7 million checks at N = 8, 3 and 12 (CI run of commit 520e87a; 106,787 failures with the planted early count in that of 7c1b888) |
-| DR-8 READY could rise on an unsettled modulator | 2 + N cycles cover bias, VOCM, VCMI, output CMs | benches/wakeup.sp prints wake_us, bias_error_pct, cm_error_mv | met: wake_us 36.65, bias_error_pct <= 0.0015, cm_error_mv <= 9.5 at the five corners (wakeup, CI run of commit 4d682e9, integ1 extracted) |
+| DR-8 READY could rise on an unsettled modulator | 2 + N cycles cover bias, VOCM, VCMI, output CMs | benches/wakeup.sp prints wake_us, bias_error_pct, cm_error_mv | met: wake_us 36.65, bias_error_pct <= 0.0080 (the bias core's current, read as V(VR)), cm_error_mv <= 10.5 at the five corners (wakeup, CI run of commit 6fdba81, integ1, integ2, the bias and the comparator extracted) |
 | DR-9 swing budget ignored the CM allowance | gain >= 60 dB over +-0.40 V around the actual CM | benches/ota1_gain.sp prints gain_swing_db beside dc_gain_db | met: gain_swing_db 64.2 (ss_hot) to 75.7 dB over the five corners (ota1_gain, CI run of commit 4d682e9, integ1 extracted; project row ota1_gain_swing) |
 | R2-1 power-down with CLK already stopped high left the comparator strobed | PD overrides the latched clock enable; bench stops CLK high before EN falls | pulsdm_clkgen (PD clears the enable latch asynchronously, CLKC low); benches/powerdown.sp case A (project row pd_clk_stopped_high) | met: ipd_stop_high_na 0.41 to 1.04 nA at 70 C over the five corners (powerdown case A, CI run of commit 7c1b888, integ1 extracted, the lean clock generator; 0.43 to 1.18 nA in that of 4d682e9) |
 | L-1 whole-core figures measured the simulator | reltol 1e-4 or tighter on every deck with a floating node, shown converged against 1e-5 | signoff/pulsdm.toml [spice] options = "reltol=1e-4" for every deck; scratch runs D (1e-4) and E (1e-5) of the dc_track deck and the integ1_psrr deck at both tolerances (design notes, "Converged tolerance") | met: kick on v1 across phase 1 at most 2.2 uV (bound 10 uV), x_eq mean 0.006 mV apart (bound 0.05 mV), spread 6 % apart (bound 10 %) (scratch runs D and E at tt, schematic) |
@@ -30,4 +30,4 @@ README's results table with the run that made them.
 | B-2 planted faults stop being caught once their blocks are drawn | a fault in a drawn block patches its schematic and its script alike; patches rebased after each redraw | tests/faults/bias_startup_gate.patch edits xschem/pulsdm_bias.sch and layout/pulsdm_bias.tcl (build "make netlist layout", in pulsdm.toml and in signoff/bias.toml, where the bias is extracted); the two integ1 patches rebased on the redrawn integ1 script and the shared devices.tcl (patched GDS checked equal before and after the move), and again on the mirror-twin redraw (ota1_min_input_pair's patched copy builds and matches in lvs; a fault-only run of pulsdm.toml on 2026-12-24 caught all three: sndr 73.8 to 74.4 dB, bias_start with no start, logic_bench) | met: every fault caught in the CI runs of commits 9fe37ee and 7c1b888 (bias start-up gate by bias_start in pulsdm.toml and in bias.toml on the drawn bias, OTA1 minimum pair by sndr at 73.8 to 74.4 dB, early count by logic_bench, integ1's slip by lvs) |
 | B-3 two new rows could not be met as worded | the comparator drawn in the same step; the model states the 3 sigma comparator offset beside the nominal and prints the worse SNDR; a sample row shows the comparator's sigma | layout/pulsdm_comp.tcl and signoff/comp.toml (row comp_decision); benches/model_bench.py runs the model at the nominal offset and at +-45 mV and prints sndr_db as the worst; benches/comp_offset.sp, row comp_offset (8 samples at tt and ss_cold, at most 45 mV) in pulsdm.toml; signoff/integ2.toml's row reads the drawn comparator | met in the CI runs of commits 9fe37ee and 7c1b888 (the same figures): comp_offset at most 8 mV (tt) and 6 mV (ss_cold) over 8 samples each, comp_decision 2.2 to 6.9 ns, ota2_gain 69.4 to 70.7 dB, sndr 87.88 to 88.71 dB as the worst of nominal and +-45 mV; since commit f255fee the comparator is extracted in pulsdm.toml's whole-core benches too |
 | B-4 the drawn macro would have been the analog core only | pulsdm_macro with the sequencer's post-flow netlist; its lvs, LEF and row | none yet (next issue; signoff/pending macro) | open |
-| B-5 the run-time arithmetic did not give the budget | a cycle at most half of the main of 520e87a, side by side in batches of eight; CI within 75 minutes | where the time goes, by block and by edge, four attempts and the drawn leaves' cost in the design notes ("Cost of a clock cycle, second look", "third look"); the lean clock generator adopted (114 to 90 transistors), with clkgen_check at the five corners, `make crossings` (docs/corners.md) and its convergence against reltol 1e-5 (L-1 bounds met); CI's wall time | missed: best figure 0.77 of that main in CPU time (0.85 in wall time) in a batch of eight; CI of commit 7c1b888 took 82.9 minutes on a clean clone, against 113.1 for 9fe37ee on the same machine; integ2, the bias and the comparator extracted would cost 1.18 times the lean cycle, so pulsdm.toml keeps their schematics; signoff/pending cycle_cost, ci_budget, extracted_leaves_in_core |
+| B-5 the run-time arithmetic did not give the budget | a cycle at most half of the main of 520e87a, side by side in batches of eight; CI within 75 minutes | where the time goes, by block and by edge, four attempts and the drawn leaves' cost in the design notes ("Cost of a clock cycle, second look", "third look"); the lean clock generator adopted (114 to 90 transistors), with clkgen_check at the five corners, `make crossings` (docs/corners.md) and its convergence against reltol 1e-5 (L-1 bounds met); CI's wall time | missed: best figure 0.77 of that main in CPU time (0.85 in wall time) in a batch of eight, about 0.85 with the four leaves extracted; CI of commit 6fdba81, every drawn leaf extracted in every bench, took 112.9 minutes on a clean clone (82.9 for 7c1b888, integ1 alone extracted); signoff/pending cycle_cost, ci_budget |
