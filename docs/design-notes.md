@@ -758,3 +758,17 @@ CI (README).
   signoff/comp.toml -j 2` (2026-12-24): spec 86 s against 457 s in the CI run of 7c1b888, the same five
   decision times to four digits (3.425, 6.887, 5.847, 2.187, 2.268 ns); comp_threshold at tt: offset 0.04 mV
   (one step of its grid), hysteresis 0.
+
+## Review of this change before the stop (2026-12-24, after the CI run of 6fdba81)
+
+- CI of commit 6fdba81 on a clean clone: exit 0 after 112.9 minutes; pulsdm.toml SIGNOFF OPEN (23 of 24
+  rows met, integ1_psrr pending for six refused records, faults 3 of 3 caught), integ1, integ2, bias and comp
+  configurations SIGNOFF PASS; pytest 110 passed, 2 xfailed. The commits after it change documentation,
+  pending text and the layout scripts' shared procedures only (both twin-drawn cells' .mag files checked
+  unchanged but for the timestamp; every fault patch still applies); CI was not run on them.
+- Read again: the pending list (integ1_twins and extracted_leaves_in_core gone, integ1_psrr added with its
+  figures, ci_budget from this run), the review rows touched (L-7, B-2, B-3, B-5, DR-8), the README and the
+  datasheet tables written by docs/tables.py from the run, whose source column now follows pulsdm.toml.
+- Not done: the cause of the refused records (above, "third look"); the integ1 NMOS sinks' common centroid
+  (given up for the mirror twins, "Integrator 1's twins"); the CI budget (112.9 against 75 minutes, and within
+  about 7 minutes of CI's cut on this machine).
