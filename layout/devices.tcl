@@ -292,3 +292,17 @@ proc twintracks {} {
         set TR($key) [concat $TR($key) $m]
     }
 }
+# the p-tap ring (YR..YRT), the n-well (YNW..YNRT) and the n-tap ring (YNR..YNRT), symmetric about XC and wide
+# enough for every row's islands (ROWX) and at least hwmin either side; sets HW, the half width, and XRL and
+# XRR, the rings' sides
+proc twinrings {hwmin} {
+    global ROWX XC XRL XRR HW YR YRT YNW YNR YNRT
+    set XMIN 1e9; set XMAX -1e9
+    foreach {y xs} [array get ROWX] { foreach v $xs { set XMIN [expr {min($XMIN,$v)}]; set XMAX [expr {max($XMAX,$v)}] } }
+    set HW [expr {max($XC - $XMIN, $XMAX - $XC, $hwmin) + 1.4}]
+    set XRL [expr {$XC - $HW}]
+    set XRR [expr {$XC + $HW}]
+    ring p $XRL $YR $XRR [expr {$YRT + 0.29}]
+    R nwell [expr {$XRL - 0.2}] $YNW [expr {$XRR + 0.2}] [expr {$YNRT + 0.29 + 0.2}]
+    ring n $XRL $YNR $XRR [expr {$YNRT + 0.29}]
+}

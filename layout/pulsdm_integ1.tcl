@@ -223,14 +223,7 @@ dpoly [expr {$x-0.6}] [expr {$x-0.1}] $yP1 4.2
 dpoly [mx [expr {$x-0.1}]] [mx [expr {$x-0.6}]] $yP1 4.2
 
 # ---- wells and guard rings, symmetric about XC
-set XMIN 1e9; set XMAX -1e9
-foreach {y xs} [array get ROWX] { foreach v $xs { set XMIN [expr {min($XMIN,$v)}]; set XMAX [expr {max($XMAX,$v)}] } }
-set HW [expr {max($XC - $XMIN, $XMAX - $XC, 55.0) + 1.4}]
-set XRL [expr {$XC - $HW}]
-set XRR [expr {$XC + $HW}]
-ring p $XRL $YR $XRR [expr {$YRT + 0.29}]
-R nwell [expr {$XRL - 0.2}] $YNW [expr {$XRR + 0.2}] [expr {$YNRT + 0.29 + 0.2}]
-ring n $XRL $YNR $XRR [expr {$YNRT + 0.29}]
+twinrings 55.0
 # n-tap bars across C1 and C2, so that no p-diffusion lies 15 um from a tap (LU.3)
 foreach c {C1 C2} {
     tapbar n [expr {$XRL+0.15}] [expr {$XRR-0.15}] [expr {[lindex $CH($c) 0] + 0.5*int(([llength $CH($c)]-1)/2)}]
@@ -258,13 +251,18 @@ proc land {x net c side} {
     use $c $net $x
     use $c $net $xv
 }
+# a metal4 riser at x from below its lowest tab (ys, less d) up past the higher of its net's and its twin's C4
+# track, so that twins' risers are of one length, landed on its net's track
+proc riser {x ys net d} {
+    global XC
+    set ys [lsort -real $ys]
+    set ttop [expr {max([ty C4 $net], [ty C4 [tw $net]]) + 0.4}]
+    R m4 [expr {$x-0.4}] [expr {[lindex $ys 0]-$d}] [expr {$x+0.4}] $ttop
+    land $x $net C4 [expr {$x < $XC ? -1 : 1}]
+}
 foreach key [array names COLUSE] {
     lassign [split $key ,] net x
-    set ys [lsort -real $COLUSE($key)]
-    set side [expr {$x < $XC ? -1 : 1}]
-    set ttop [expr {max([ty C4 $net], [ty C4 [tw $net]]) + 0.4}]
-    R m4 [expr {$x-0.4}] [expr {[lindex $ys 0]-1.0}] [expr {$x+0.4}] $ttop
-    land $x $net C4 $side
+    riser $x $COLUSE($key) $net 1.0
 }
 # side risers, from the array outward: L., then the row-2 outer units' OUT., then rows 1 and 3's OUT.
 array set RIS {LP 0 OUTN 1 OUTP 2}
@@ -282,11 +280,7 @@ foreach key [array names ROWUSE] {
 }
 foreach key [array names SRIS] {
     lassign [split $key ,] net xr
-    set ys [lsort -real $SRIS($key)]
-    set side [expr {$xr < $XC ? -1 : 1}]
-    set ttop [expr {max([ty C4 $net], [ty C4 [tw $net]]) + 0.4}]
-    R m4 [expr {$xr-0.4}] [expr {[lindex $ys 0]-0.4}] [expr {$xr+0.4}] $ttop
-    land $xr $net C4 $side
+    riser $xr $SRIS($key) $net 0.4
 }
 # the VSS shields between the risers and the bars, as high as the risers, on VSS of C4
 foreach side {-1 1} {

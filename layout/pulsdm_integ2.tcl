@@ -201,8 +201,6 @@ set YNRT [expr {[chtop C0] + 0.3}]           ;# n-tap ring, upper side
 set STUB {}
 set GAP 1.0
 set XGAP 0.0
-set XMIN 1e9
-set XMAX -1e9
 
 # ---- NB2: the sinks' second half (L 5: FN | FP, crossed with NB's FP | FN), the VCN diodes (2 x L 15)
 row $yNB2 C6 C5 \
@@ -256,13 +254,7 @@ dpoly [expr {$xcs-0.6}] [expr {$xcs-0.1}] $yP1 1.5
 dpoly [expr {2*$XC-$xcs+0.1}] [expr {2*$XC-$xcs+0.6}] $yP1 1.5
 
 # ---- wells and guard rings (symmetric about XC, wide enough for the widest row and the MIM row)
-foreach {y xs} [array get ROWX] { foreach v $xs { set XMIN [expr {min($XMIN,$v)}]; set XMAX [expr {max($XMAX,$v)}] } }
-set HW [expr {max($XC - $XMIN, $XMAX - $XC, 30.5) + 1.4}]
-set XRL [expr {$XC - $HW}]
-set XRR [expr {$XC + $HW}]
-ring p $XRL $YR $XRR [expr {$YRT + 0.29}]
-R nwell [expr {$XRL - 0.2}] $YNW [expr {$XRR + 0.2}] [expr {$YNRT + 0.29 + 0.2}]
-ring n $XRL $YNR $XRR [expr {$YNRT + 0.29}]
+twinrings 30.5
 # tap bars across the tall channels, so that no diffusion lies far from a tap
 foreach {k c} {p C4 p C5 n C2} {
     tapbar $k [expr {$XRL+0.15}] [expr {$XRR-0.15}] [expr {[lindex $CH($c) 0] + 0.5*int(([llength $CH($c)]-1)/2)}]

@@ -35,7 +35,7 @@ Leaves (xschem, one block a file, under xschem/, each drawn by hand): pulsdm_bia
 pulsdm_integ2, pulsdm_comp, pulsdm_clkgen. Four of them are also drawn as layout, each by one Magic Tcl script
 (layout/pulsdm_<cell>.tcl, with the kit-device procedures of layout/devices.tcl; `make layout`; pictures
 docs/<block>_layout.png by `make layout-png`): integrator 1 (common-centroid Cs1/Ci1 array in a ring of
-dummies, interdigitated input pair and mirrors, guard rings), integrator 2 (Cs2, Ci2 and Cd2 of each side
+dummies, interdigitated input pair, the halves mirror twins about one axis, guard rings), integrator 2 (Cs2, Ci2 and Cd2 of each side
 from one unit, the sides interleaved by column, halves mirror twins), the bias (constant-gm core MN2 MN2 MN1
 MN2 MN2, res_high_po bars with dummy ends, decoupling MIMs with nothing over them) and the comparator (input
 pair A B | B A, the cell mirror-symmetric). Each drawn leaf is signed off in its own configuration

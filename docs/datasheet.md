@@ -12,7 +12,7 @@ Second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator
 | SNDR target | 78 dB over 0.5 Hz to 500 Hz at a -6 dBFS tone (the specification) |
 | Noise transfer | NTF(z) = (1 - z^-1)^2, STF(z) = z^-2 (Boser-Wooley loop, a1 = 0.2, a2 = 0.5, b = 0.4) |
 | Supply | 1.62 V to 1.98 V, -10 C to 70 C |
-| Wake-up | EN (and RST_N) high to READY in 2 + 8 CLK cycles (39 us at 256 kHz by count); 36.65 us measured at every corner on transistors, integ1 extracted (wakeup, CI run of commit 7c1b888) |
+| Wake-up | EN (and RST_N) high to READY in 2 + 8 CLK cycles (39 us at 256 kHz by count); 36.65 us measured at every corner on transistors, integ1, integ2, the bias and the comparator extracted (wakeup, CI run of commit 6fdba81) |
 
 The figures in this datasheet come from simulation only (ngspice 45 with the kit's models; no silicon). Each
 figure says where it comes from: the behavioural **model** (parameters from block simulations at the corner),
@@ -116,7 +116,7 @@ integrators are held in reset, and READY falls. Every gate input then sits at a 
 the clock gate are enabled, and the integrators are held in reset for N = 8 counted CLK cycles (the summing
 nodes tied to VCMI, the outputs shorted), then READY rises and DOUT is valid. Any fall of RST_N or EN during
 the count restarts it from power-down; no release shortens it. The wake-up time is 2 + 8 cycles of CLK after
-the release (39 us at 256 kHz by count, plus up to one cycle for the first edge; the wakeup bench measures 36.65 us from EN to READY at every corner, transistors with integ1 extracted, CI run of commit 7c1b888).
+the release (39 us at 256 kHz by count, plus up to one cycle for the first edge; the wakeup bench measures 36.65 us from EN to READY at every corner, transistors with integ1, integ2, the bias and the comparator extracted, CI run of commit 6fdba81).
 
 ## Results
 

@@ -769,6 +769,16 @@ CI (README).
 - Read again: the pending list (integ1_twins and extracted_leaves_in_core gone, integ1_psrr added with its
   figures, ci_budget from this run), the review rows touched (L-7, B-2, B-3, B-5, DR-8), the README and the
   datasheet tables written by docs/tables.py from the run, whose source column now follows pulsdm.toml.
+- Second reading as a design reviewer (diff against 6828b50): the two integrators' ring-and-well block moved
+  into layout/devices.tcl (twinrings), and integ1's two metal4 riser loops into one procedure of its script
+  (riser); both .mag files rebuilt and unchanged but for the timestamp, every fault patch still applies,
+  pytest passes. The datasheet's wake-up figures now name the CI run of 6fdba81. No schematic changed, so no
+  device size or its reason changed; the layout scripts' sizes are the schematics', checked by lvs. Each
+  drawn leaf keeps its own configuration; the bias and integ1 faults patch schematic and script alike
+  (integ1's dummy slip is a layout-only slip by nature); integ2 and the comparator carry no planted fault.
+  Every whole-core deck runs at reltol 1e-4 (pulsdm.toml [spice]); no script writes a schematic.
+- CI within the issue's 75 minutes is not met: 112.9 minutes on a clean clone of 6fdba81 (signoff/pending
+  ci_budget). CI was not run on the commits after it.
 - Not done: the cause of the refused records (above, "third look"); the integ1 NMOS sinks' common centroid
   (given up for the mirror twins, "Integrator 1's twins"); the CI budget (112.9 against 75 minutes, and within
   about 7 minutes of CI's cut on this machine).
