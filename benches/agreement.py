@@ -7,8 +7,8 @@ scale, on the whole modulator on transistors and on the behavioural model with t
     density_error = max over x in {+0.25, -0.25} of |density_transistors(x) - density_model(x)|
 
 Transistors: benches/dc_track.sp itself (the whole macro, sequencer through d_cosim, from power-down through the
-wake and the counted reset) with ncount = 256, run through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (integ1 extracted),
-the two inputs side by side (one ngspice thread each, a folder each).
+wake and the counted reset) with ncount = 256, run through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the drawn leaves
+extracted), the two inputs side by side (one ngspice thread each, a folder each).
 Model: the parameters come from the model bench's block simulations at this corner, run again here (benches share
 no results), and model.pulsdm_model.simulate runs from the reset state (both integrators at zero). Its noise
 sources are off: the transistors' devices are silent in a transient, so the two compare like with like.

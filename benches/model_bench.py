@@ -1,11 +1,11 @@
 """model: the behavioural model's parameters from block simulations at this corner, then the SNDR at -6 dBFS.
 
 Command bench, one run a corner (rows sndr and sndr_stretch). No whole-core transient (design review L-4): four
-short plain ngspice decks under benches/model/, 80 to 90 s of one core in all. Each runs as it stands in its
+short plain ngspice decks under benches/model/, about two minutes of one core in all. Each runs as it stands in its
 own folder under $SIGNOFF_DIR (ngspice -b benches/model/NAME.sp, one thread, start-up file benches/model/
 spiceinit), where this script first writes the small includes that the deck names:
   header.inc            .include of $SIGNOFF_HEADER (models, corner, temperature, .param vdd)
-  netlist.inc           .include of $SIGNOFF_NETLIST (integ1 extracted)
+  netlist.inc           .include of $SIGNOFF_NETLIST (the drawn leaves extracted)
   ota_probes.inc        (ota) one cap_mim_m3_1 unit of each size that the integrators use in $SIGNOFF_NETLIST,
                         each with a 1 V AC source, and their count nprb
   switch_ron_circuit.inc  (ron) benches/switch_ron.sp up to its command block: that deck's circuit, unchanged
@@ -24,16 +24,21 @@ What each deck simulates, and what it prints, is written in the deck. From the r
   comp  offset = mean of the up and down thresholds of an input ramp, hysteresis = their difference (the fine
         +-1.2 mV ramp unless its thresholds lie outside it, then the coarse +-45 mV one).
   psr   v1 is taken 100 ns before each P1 falls and
-            x_eq[n] = (v1[n+1] - v1[n]) / a1 + y[n] Vref = c0 + c1 n + k_in r(mid n) + k_out (r[n+1] - r[n]) / a1
+            x_eq[n] = (v1[n+1] - v1[n]) / a1 + y[n] Vref
+                    = c0 + c1 n + c_y y[n] + k_in r(mid n) + k_out (r[n+1] - r[n]) / a1
         is fitted by least squares (r the VDD ripple): k_in (xeq_per_v) is input-referred; k_out (v1_per_v) is
-        a coupling into v1 itself, which x_eq sees differentiated. Why two terms and a 4 kHz ripple (scratch
-        runs at tt): a single "x_eq per volt" read 3.1e-3 at 16 kHz and 0.68e-3 at 4 kHz, so the coupling is
-        not flat in frequency and the 1 kHz of the specification's record cannot be read off a faster ripple
-        as one number; at 16 kHz the small in-phase term hid under the phase uncertainty of the large
-        differentiated one. 4 kHz (one period in 64 cycles) separates them; 20 and 50 mV gave the same k_out.
-        Check: the fit predicts x_eq at 1 kHz of 3.2e-4 per volt (xeq_1k_per_v, 70.0 dB); this deck run for
-        262 cycles at 1 kHz read 2.4e-4 (72.3 dB) and the whole-core integ1_psrr deck, nominal, 2.8e-4 to
-        3.1e-4 (70.1 to 71.0 dB). The record's layout (PSR_* below) is that of psr.sp's sources.
+        a coupling into v1 itself, which x_eq sees differentiated; c_y (xeq_dac_asym_mv) is half the
+        difference between what the +Vref and the -Vref cycles integrate (switch charge, the drawn DAC's own
+        capacitance), which the alternating y makes a period-2 term that the 4 kHz ripple does not share.
+        Without c_y (the fit before 2026-12-25) that term was left in the residual, 1.3 mV rms at tt, and k_in
+        and k_out read 4.8e-4 and 1.2e-3 with standard errors of 6.3e-3 and 1.2e-2: noise. With it the residual is
+        4 to 5 uV rms and the standard errors about 2e-5 and 4e-5 (scratch runs at tt, 2026-12-25, design
+        notes "Model bench: the supply fit"). Why two ripple terms and a 4 kHz ripple (scratch runs at tt,
+        before integ1 was drawn): a single "x_eq per volt" read 3.1e-3 at 16 kHz and 0.68e-3 at 4 kHz, so the
+        coupling is not flat in frequency and the 1 kHz of the specification's record cannot be read off a
+        faster ripple as one number; 4 kHz (one period in 64 cycles) separates them. xeq_1k_per_v is what
+        the fit predicts for x_eq at 1 kHz, per volt. The record's layout (PSR_* below) is that of psr.sp's
+        sources.
   ron   tables of Ron against the gate's voltage (DR-5), input and DAC gates of both integrators.
 
 Then the model (model/pulsdm_model.py) runs 2^20 cycles of a -6 dBFS tone at 50.05 Hz with this corner's
@@ -376,11 +381,13 @@ def block_parameters(workdir, env):
     rmid = np.interp(ts + TCLK / 2, t, vd) - vdd
     y = np.array([psr_y(k) for k in ks])
     xeq = (v1s[1:] - v1s[:-1]) / A1 + y[:-1] * VREF
-    m = np.column_stack([np.ones(xeq.size), np.arange(xeq.size), rmid[:-1], (r[1:] - r[:-1]) / A1])[PSR_SKIP:]
+    m = np.column_stack([np.ones(xeq.size), np.arange(xeq.size), rmid[:-1], (r[1:] - r[:-1]) / A1,
+                         y[:-1]])[PSR_SKIP:]
     c, *_ = np.linalg.lstsq(m, xeq[PSR_SKIP:], rcond=None)
     res = xeq[PSR_SKIP:] - m @ c
     cov = np.linalg.inv(m.T @ m) * float(res @ res) / (m.shape[0] - m.shape[1])     # least-squares covariance
-    p.update(xeq_per_v=c[2], v1_per_v=c[3], xeq_offset_mv=c[0] * 1e3, xeq_fit_rms_uv=float(res.std()) * 1e6,
+    p.update(xeq_per_v=c[2], v1_per_v=c[3], xeq_offset_mv=c[0] * 1e3, xeq_dac_asym_mv=c[4] * 1e3,
+             xeq_fit_rms_uv=float(res.std()) * 1e6,
              xeq_per_v_stderr=math.sqrt(cov[2, 2]), v1_per_v_stderr=math.sqrt(cov[3, 3]))
     # what design review DR-1's record (x_eq's 1 kHz part) would read per volt of VDD ripple
     ph = 2 * math.pi * 1e3 * TCLK

@@ -79,7 +79,11 @@ VRN vrefn_s 0 0.3
 .include integ_pair.inc
 * gear (design notes: trapezoidal drift of kit FET currents). No klu: in this deck it took 36 Newton
 * iterations a timepoint (128k for 3 cycles, 65 s) against under 5 without it.
-.options method=gear
+* chgtol 1e-13, as the whole-core decks: 82 s against 125 s at the default (17,047 timepoints against 26,496;
+* scratch runs at tt, 2026-12-25); the fit's 1 kHz term lies 2.9e-5 per volt from a reltol 1e-5 run (0.6 uV
+* on a 20 mV ripple, where L-6 allows 3.5 uV), k_in 2.2 standard errors from that run (design notes, "Model bench:
+* the supply fit").
+.options method=gear chgtol=1e-13
 .control
 save v(v1p) v(v1n) v(vdd)
 * 72 cycles

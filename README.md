@@ -49,7 +49,9 @@ old and new layouts side by side, 2026-12-24, extracted leaves). Over the mismat
 96.8 dB in the CI run of commit 7c1b888 (integ2, the bias and the comparator then schematic, all 40 records
 accepted) and 61.3 to 95.8 dB over the 34 records accepted in the CI run of commit 6fdba81; that run refused
 six records for the solver's latch flips (five at ss_hot), so the row is listed in signoff/pending (design
-notes, "Latch flips in the solver", third look). The clock generator was made lean for run time (90 transistors, one
+notes, "Latch flips in the solver", third and fourth looks: each refused record holds a change of the
+comparator's latch and the DAC selects in phase 2, in one short step after a refused long one, reproduced
+bit for bit outside signoff with its start-up file; no setting within CI's time removes it yet). The clock generator was made lean for run time (90 transistors, one
 slow stage a delay chain; design notes, "Cost of a clock cycle, third look"): a whole-core cycle costs about
 0.77 of what it cost before in CPU time with integ1 alone extracted, and about 0.85 with the four leaves
 extracted (scratch 24-cycle dc_track runs at tt, eight side by side, 2026-12-24). The analog core above the leaves is hand SPICE (spice/pulsdm_top.spice), with estimated

@@ -335,6 +335,45 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   counted over the 40 records with Q, QB and CLKC saved, with its cost; first, find what differs between
   signoff's invocation of ngspice and a plain one.
 
+- **Fourth look (2026-12-25): what differed, and the anatomy of the refused records.**
+  - **What differed between signoff's run and the plain reruns.** signoff starts ngspice with
+    SPICE_USERINIT_DIR set to a folder of its own (build/signoff/pulsdm/spice/), whose start-up file sets
+    ngbehavior=hsa, numdgt=10, norefvalue, ng_nomodcheck and num_threads=1 (seen in the environment of a
+    running ngspice under `signoff sim`, /proc/PID/environ). The plain reruns of the third look read no
+    start-up file ("No compatibility mode selected" in their logs, "Compatibility modes selected: hs a" in
+    signoff's), so they simulated the kit's models under another compatibility mode, another circuit in
+    effect. A copy of ss_hot sample 2's run folder rerun with that start-up file gives the CI record bit for
+    bit. The refusals are therefore reproducible outside signoff.
+  - **The refused trajectories.** All six refused records of the CI run of 6fdba81, rerun in copies of their
+    folders with signoff's start-up file and Q, QB, CLKC, SB, RB, DACP, DACN, P2D, P1, DOUT and CLK saved
+    (/work/exp/hsa, not kept; each record bit for bit the CI's), hold seven changes of Q with CLKC low and SB,
+    RB at VDD: ss_cold sample 5 at 863.74 us; ss_hot sample 2 at 914.45 us, sample 4 at 418.32 us, sample 5
+    at 535.53 and 555.07 us, sample 6 at 941.78 and 965.22 us, sample 7 at 547.28 us. Every one lies in
+    phase 2, 2.31 to 2.41 us after a CLK rise (0.36 to 0.45 us after CLK fell, P2D high), where the
+    accepted steps had grown to 47 to 73 ns; the flip is one accepted step of 4.2 to 6.1 ns (about a
+    twelfth of the step before it, so the step before it was refused) in which Q (or QB) and both DAC
+    selects move most of the way together (Q 0 to 1.45-1.51 V, DACP 0 to 1.48-1.53 V, DACN the other way),
+    finishing in the next 1.4 to 2.0 ns. The accepted points before read Q and DACP 0.000000 V to six
+    digits. No such change lies in phase 1 in these records. In phase 2 the DAC-select NAND3s pass Q
+    straight to the DAC lines, so a state with the latch and the DAC lines both flipped solves the step's
+    equations; the truncation check refuses the long step and the short retry lands in that state all
+    the same. Why the retry does not return to the held state (ngspice predicts each MOSFET's voltages at
+    a retry from the accepted points, its dctran.c and b4v5ld.c as read in the public ngspice repository)
+    is not shown.
+  - **Tried: itl4 = 40** (the Newton iteration limit a timepoint, default 10), in the deck's options, on
+    all six: each record again bit for bit the CI's, so no timepoint in them reached ten iterations and the
+    refused step before each flip is a truncation refusal, not a failed Newton solve. Not adopted (it
+    changes nothing). Fifth recorded look at this row, second setting tried (after the stop-and-resume of
+    the first look).
+  - **Not tried, with their cost:** a maximum step. In ss_hot sample 2's record 4,303 of 67,408 accepted
+    steps exceed 50 ns; a 50 ns limit would add about 15,700 timepoints (23 %), 100 ns about 6,400 (9.5 %),
+    200 ns about 2,300 (3.5 %; the flips follow steps of 47 to 73 ns, so 200 ns would not reach them). The
+    default chgtol costs 65 % a cycle. CI took 117.3 minutes on CI's own machine for commit 034c825 (the
+    issue's stop 15; 112.9 minutes for 6fdba81, the same circuit, on this one), within 3 minutes of its
+    cut, so neither fits.
+  - The row stays pending (signoff/pending pulsdm:spec:integ1_psrr) with the figures of the third look; the
+    post script keeps refusing such a record rather than printing a wrong figure.
+
 ## Supply-rejection record (design review L-2)
 
 - **What failed.** The deck's sampling instant (READY plus 64.5 periods less 20 ns) fell 9.5 ns before P1
@@ -666,6 +705,35 @@ CI (README).
   fF. (4) INP 0.36 fF more to CLKC than INN: a VSS shield on each side.
 - **In the whole-core benches** since the section "Every drawn leaf extracted in the whole-core benches"
   below; before it pulsdm.toml simulated these three from their schematics.
+
+## Model bench: the supply fit (benches/model_bench.py, benches/model/psr.sp; 2026-12-25)
+
+- **What failed.** The model's two supply-coupling parameters were noise. In the CI run of 6fdba81 at tt the
+  psr fit read xeq_per_v 4.8e-4 and v1_per_v 1.2e-3 per volt with standard errors of 6.3e-3 and 1.2e-2 (13
+  and 10 times the values), and a residual of 1.3 mV rms in x_eq; the datasheet printed them as parameters.
+- **Cause.** psr.sp drives y = +1, -1, +1, ... from the bench, and the two DAC levels do not integrate
+  exactly opposite charges (switch charge, the drawn DAC's own capacitance): x_eq carries a term c_y y[n]
+  of period two that the fit had no column for, 1.3 mV against a 4 kHz ripple term of some 20 uV.
+- **Fix.** The fit takes y[n] as a fifth column (printed as xeq_dac_asym_mv); the datasheet's model table
+  also prints both standard errors. Scratch runs of psr.sp at tt in copies of the CI's folder (2026-12-25,
+  /work/exp/psr, not kept), refitted:
+
+  | run | setting | time | timepoints | xeq_per_v | v1_per_v | fit rms | xeq_1k_per_v (dB) |
+  |---|---|---|---|---|---|---|---|
+  | A | the deck before (reltol 1e-4, default chgtol) | 125 s | 26,496 | -0.7e-5 +- 2.3e-5 | -0.3e-5 +- 4.3e-5 | 4.6 uV | 0.69e-5 (103.2) |
+  | B | chgtol 1e-13, as the whole-core decks | 82 s | 17,047 | -4.3e-5 +- 2.0e-5 | 1.5e-5 +- 3.7e-5 | 4.0 uV | 4.3e-5 (87.2) |
+  | C | reltol 1e-5, default chgtol | 207 s | 51,303 | 1.4e-5 +- 1.7e-5 | -2.1e-5 +- 3.3e-5 | 3.5 uV | 1.4e-5 (96.8) |
+
+  Without the y column the same three records read 4.5e-4 to 5.1e-4 and 1.2e-3 to 1.25e-3 with the errors
+  above. The 1 kHz term (xeq_1k_per_v) of B lies 2.9e-5 per volt from C, 0.6 uV on a 20 mV ripple where L-6
+  allows 3.5 uV; its xeq_per_v lies 2.2 combined standard errors from C's, A's 0.7. B is adopted for its
+  cost: the model bench runs at every corner in the spec (five runs) and again at five corners, two at a
+  time, for the planted fault ota1_min_input_pair, which is the last stage of CI. `signoff sim
+  signoff/pulsdm.toml model --corner tt` with both changes: sndr_db 88.30 dB (unchanged), psr 85 s of a
+  138 s bench, xeq_per_v -4.3e-5 +- 2.0e-5, xeq_dac_asym_mv 1.31. The whole-core integ1_psrr at tt,
+  nominal, reads 91.63 dB (2.6e-5 per volt; design notes, "Integrator 1's twins"): the same order as the
+  fit's B and C, both near its resolution. No row reads these parameters (the model's SNDR runs with no
+  ripple).
 
 ## Model bench decks as plain files (benches/model/)
 
