@@ -10,8 +10,9 @@ Transistors: benches/dc_track.sp itself (the whole macro, sequencer through d_co
 wake and the counted reset) with ncount = 256, run through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the drawn leaves
 extracted), the two inputs side by side (one ngspice thread each, a folder each).
 Model: the parameters come from the model bench's block simulations at this corner, run again here (benches share
-no results), and model.pulsdm_model.simulate runs from the reset state (both integrators at zero). Its noise
-sources are off: the transistors' devices are silent in a transient, so the two compare like with like.
+no results) but for its supply deck: no ripple runs here, so the two supply couplings are set to 0. Then
+model.pulsdm_model.simulate runs from the reset state (both integrators at zero). Its noise sources are off: the
+transistors' devices are silent in a transient, so the two compare like with like.
 Prints every figure by name; exits non-zero when a simulation fails or a figure is missing.
 """
 import importlib.util
@@ -114,7 +115,7 @@ def main():
     decks = transistor_decks(workdir)
     procs = start_transistors(decks)
     try:
-        params = model_bench.block_parameters(workdir / "blocks", dict(os.environ))
+        params = model_bench.block_parameters(workdir / "blocks", dict(os.environ), supply=False)
     except BaseException:
         for p in procs.values():
             p.kill()

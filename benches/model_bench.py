@@ -303,9 +303,11 @@ def comp_thresholds(t, q, vdd, span):
     return 0.5 * (vu + vd), vu - vd
 
 
-def block_parameters(workdir, env):
+def block_parameters(workdir, env, supply=True):
     """Run the block simulations of this corner (env: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD,
-    SIGNOFF_TEMP, ...) in workdir and return the model's parameters, by the names and units printed."""
+    SIGNOFF_TEMP, ...) in workdir and return the model's parameters, by the names and units printed.
+    supply=False leaves out the psr deck and sets the two supply couplings to 0: for a caller whose model runs
+    have no ripple, where those two parameters multiply zero (benches/agreement.py)."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     try:
@@ -369,30 +371,33 @@ def block_parameters(workdir, env):
              comp_fine_ramp=1.0 if fine is not None else 0.0)
 
     # ---- psr ----
-    log, d, secs["psr"] = run_deck(workdir, "psr", env, inc, files=("psr.txt",))
-    dat = np.loadtxt(d / "psr.txt", ndmin=2)
-    t, v1, vd = dat[:, 0], dat[:, 1], dat[:, 3]
-    if t[-1] < PSR_CYCLES * TCLK * 0.999 or not np.all(np.isfinite(dat)):
-        raise BenchError(f"psr: psr.txt does not cover {PSR_CYCLES} cycles; see {d}/run.log")
-    ks = np.arange(PSR_RESET, PSR_CYCLES)
-    ts = ks * TCLK + PSR_SAMPLE
-    v1s = np.interp(ts, t, v1)
-    r = np.interp(ts, t, vd) - vdd
-    rmid = np.interp(ts + TCLK / 2, t, vd) - vdd
-    y = np.array([psr_y(k) for k in ks])
-    xeq = (v1s[1:] - v1s[:-1]) / A1 + y[:-1] * VREF
-    m = np.column_stack([np.ones(xeq.size), np.arange(xeq.size), rmid[:-1], (r[1:] - r[:-1]) / A1,
-                         y[:-1]])[PSR_SKIP:]
-    c, *_ = np.linalg.lstsq(m, xeq[PSR_SKIP:], rcond=None)
-    res = xeq[PSR_SKIP:] - m @ c
-    cov = np.linalg.inv(m.T @ m) * float(res @ res) / (m.shape[0] - m.shape[1])     # least-squares covariance
-    p.update(xeq_per_v=c[2], v1_per_v=c[3], xeq_offset_mv=c[0] * 1e3, xeq_dac_asym_mv=c[4] * 1e3,
-             xeq_fit_rms_uv=float(res.std()) * 1e6,
-             xeq_per_v_stderr=math.sqrt(cov[2, 2]), v1_per_v_stderr=math.sqrt(cov[3, 3]))
-    # what design review DR-1's record (x_eq's 1 kHz part) would read per volt of VDD ripple
-    ph = 2 * math.pi * 1e3 * TCLK
-    x1k = abs(c[2] + c[3] * (np.exp(1j * ph) - 1) / A1)
-    p.update(xeq_1k_per_v=x1k, psrr_1k_db=-20 * math.log10(x1k))
+    if not supply:
+        p.update(xeq_per_v=0.0, v1_per_v=0.0)
+    else:
+        log, d, secs["psr"] = run_deck(workdir, "psr", env, inc, files=("psr.txt",))
+        dat = np.loadtxt(d / "psr.txt", ndmin=2)
+        t, v1, vd = dat[:, 0], dat[:, 1], dat[:, 3]
+        if t[-1] < PSR_CYCLES * TCLK * 0.999 or not np.all(np.isfinite(dat)):
+            raise BenchError(f"psr: psr.txt does not cover {PSR_CYCLES} cycles; see {d}/run.log")
+        ks = np.arange(PSR_RESET, PSR_CYCLES)
+        ts = ks * TCLK + PSR_SAMPLE
+        v1s = np.interp(ts, t, v1)
+        r = np.interp(ts, t, vd) - vdd
+        rmid = np.interp(ts + TCLK / 2, t, vd) - vdd
+        y = np.array([psr_y(k) for k in ks])
+        xeq = (v1s[1:] - v1s[:-1]) / A1 + y[:-1] * VREF
+        m = np.column_stack([np.ones(xeq.size), np.arange(xeq.size), rmid[:-1], (r[1:] - r[:-1]) / A1,
+                             y[:-1]])[PSR_SKIP:]
+        c, *_ = np.linalg.lstsq(m, xeq[PSR_SKIP:], rcond=None)
+        res = xeq[PSR_SKIP:] - m @ c
+        cov = np.linalg.inv(m.T @ m) * float(res @ res) / (m.shape[0] - m.shape[1])     # least-squares covariance
+        p.update(xeq_per_v=c[2], v1_per_v=c[3], xeq_offset_mv=c[0] * 1e3, xeq_dac_asym_mv=c[4] * 1e3,
+                 xeq_fit_rms_uv=float(res.std()) * 1e6,
+                 xeq_per_v_stderr=math.sqrt(cov[2, 2]), v1_per_v_stderr=math.sqrt(cov[3, 3]))
+        # what design review DR-1's record (x_eq's 1 kHz part) would read per volt of VDD ripple
+        ph = 2 * math.pi * 1e3 * TCLK
+        x1k = abs(c[2] + c[3] * (np.exp(1j * ph) - 1) / A1)
+        p.update(xeq_1k_per_v=x1k, psrr_1k_db=-20 * math.log10(x1k))
 
     # ---- ron ----
     log, d, secs["ron"] = run_deck(workdir, "ron", env, dict(inc, **{"switch_ron_circuit.inc": switch_ron_circuit()}),
