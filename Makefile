@@ -85,13 +85,24 @@ run: netlist rtl layout
 # Drawn leaves: each painted by its own Magic Tcl script, layout/<cell>.tcl, with the kit-device procedures of
 # layout/devices.tcl (a second or so a block). DRAWN lists the leaves drawn so far.
 DRAWN      := $(patsubst layout/%.tcl,%,$(wildcard layout/pulsdm_*.tcl))
+# The netlists that signoff/pulsdm.toml's benches simulate for its drawn leaves (its [[cell]] extracted keys):
+# signoff's own extraction of each (`signoff extract` through the leaf's configuration, capacitance only), with
+# the couplings under 0.1 fF between two signal nets folded into each net's capacitance to VSS
+# (layout/fold_couplings.py; design notes, "Cost of a clock cycle, fourth look"). Seconds a leaf.
+FOLDED     := pulsdm_integ1 pulsdm_integ2 pulsdm_bias pulsdm_comp
 .PHONY: layout layout-png
-layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
+layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN))) $(addprefix build/extracted/,$(addsuffix .folded.spice,$(FOLDED)))
 
 build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s build/layout/$*.mag && test -s $@ || { echo "magic wrote no build/layout/$*.mag/.gds"; exit 1; }
+
+build/extracted/%.folded.spice: build/layout/%.gds build/xschem/%.spice layout/fold_couplings.py
+	@mkdir -p build/extracted/magic
+	signoff extract signoff/$(patsubst pulsdm_%,%,$*).toml $* --to build/extracted/magic --out build/extracted/magic/log_$* \
+	  > build/extracted/magic/$*.log 2>&1 || { cat build/extracted/magic/$*.log; exit 1; }
+	$(PYTHON) layout/fold_couplings.py build/extracted/magic/$*.spice $@
 
 # The layout picture in docs/ (KLayout's Python module, which $(PYTHON_EXE) has).
 layout-png: layout

@@ -26,8 +26,10 @@ def views():
     conf = tomllib.loads((ROOT / "signoff" / "pulsdm.toml").read_text())
     short = lambda c: c.removeprefix("pulsdm_")
     drawn = [short(c["name"]) for c in conf.get("cell", []) if c.get("layout")]
+    folded = all(c.get("extracted", "").endswith(".folded.spice") for c in conf.get("cell", []) if c.get("layout"))
     rest = [short(c) for c in conf["library"]["cells"] if short(c) not in drawn]
-    text = ", ".join(drawn) + " extracted (C)" if drawn else "no leaf extracted"
+    how = " extracted (C; couplings under 0.1 fF folded to VSS)" if folded else " extracted (C)"
+    text = ", ".join(drawn) + how if drawn else "no leaf extracted"
     text += ", " + ", ".join(rest) + " schematic" if rest else ""
     return text + "; wiring between leaves estimated (pulsdm_top)"
 

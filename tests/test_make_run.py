@@ -70,6 +70,20 @@ def test_every_drawn_leaf_gds_is_built_first(dry_run):
         assert re.search(r"^magic .*layout/" + re.escape(cell) + r"\.tcl", pre, re.M), f"make run does not draw {path}"
 
 
+def test_every_project_extraction_is_written_first(dry_run):
+    """Each [[cell]] extracted key of pulsdm.toml (the project's own netlist of a drawn leaf) is written by
+    layout/fold_couplings.py from signoff's extraction before signoff runs."""
+    cfg = tomllib.loads((ROOT / "signoff" / "pulsdm.toml").read_text())
+    paths = [c["extracted"] for c in cfg.get("cell", []) if c.get("extracted")]
+    pre = "\n".join(before_signoff(dry_run))
+    for path in paths:
+        cell = pathlib_stem(pathlib_stem(path))
+        assert re.search(r"^signoff extract signoff/\S+\.toml " + re.escape(cell) + r" ", pre, re.M), \
+            f"make run does not extract {cell} before signoff"
+        assert re.search(r"^\S*python\S* layout/fold_couplings\.py \S+ " + re.escape(path) + r"$", pre, re.M), \
+            f"make run does not write {path}"
+
+
 def test_sequencer_is_compiled_first(dry_run):
     pre = "\n".join(before_signoff(dry_run))
     assert re.search(r"^iverilog .*-o build/rtl/pulsdm_seq\.vvp", pre, re.M), "make run does not compile the sequencer"

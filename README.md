@@ -40,7 +40,10 @@ from one unit, the sides interleaved by column, halves mirror twins), the bias (
 MN2 MN2, res_high_po bars with dummy ends, decoupling MIMs with nothing over them) and the comparator (input
 pair A B | B A, the cell mirror-symmetric). Each drawn leaf is signed off in its own configuration
 (signoff/integ1.toml, integ2.toml, bias.toml, comp.toml: drc, lvs, extraction, one row of its own). Every
-bench of signoff/pulsdm.toml simulates the four drawn leaves extracted (capacitance only); the clock
+bench of signoff/pulsdm.toml simulates the four drawn leaves extracted (capacitance only; the couplings under
+0.1 fF between two signal nets folded into each net's capacitance to VSS by layout/fold_couplings.py, which
+`make layout` runs on signoff's extraction: 7 % off a whole-core cycle, shown converged and with the same count
+of solver flips over the 40 psrr records; design notes, "Cost of a clock cycle, fourth look"); the clock
 generator is still its schematic there. Integrator 1's halves are drawn as mirror twins: each net and its
 twin match within 1 % or 0.5 fF on the extracted block (layout/integ1_twins.py, tests/test_integ1_twins.py),
 where 81 pairs did not before; integ1_psrr at tt on nominal devices went from 82.79 dB to 91.63 dB
@@ -72,7 +75,8 @@ Every figure of the table comes from CI's whole sign-off on a clean clone (`bash
 written by docs/tables.py from that run's spec/values.csv and report.json, and the datasheet
 (docs/datasheet.md) carries the same table; each row's source column says what it simulated. Where the
 table's run says so, integrators 1 and 2, the bias and the comparator are the **extracted layout**
-(capacitance only) in every transistor bench of signoff/pulsdm.toml; the clock generator and the top are the
+(capacitance only, couplings under 0.1 fF between signal nets folded to VSS) in every transistor bench of
+signoff/pulsdm.toml; the clock generator and the top are the
 **schematic** there (xschem leaf, hand-SPICE top with estimated wire loads), kit models, ngspice 45, reltol 1e-4 for every deck. The model rows (sndr,
 sndr_stretch, agreement) come from the **behavioural model** (model/pulsdm_model.py) with parameters from
 block simulations at the corner (benches/model_bench.py). The rows of the leaf configurations (last rows of

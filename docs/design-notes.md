@@ -356,15 +356,16 @@ sky130A) unless a line says otherwise, and name the run that gave them.
     finishing in the next 1.4 to 2.0 ns. The accepted points before read Q and DACP 0.000000 V to six
     digits. No such change lies in phase 1 in these records. In phase 2 the DAC-select NAND3s pass Q
     straight to the DAC lines, so a state with the latch and the DAC lines both flipped solves the step's
-    equations; the truncation check refuses the long step and the short retry lands in that state all
-    the same. Why the retry does not return to the held state (ngspice predicts each MOSFET's voltages at
+    equations; the long step is refused and the short retry lands in that state all the same. Why the
+    retry does not return to the held state (ngspice predicts each MOSFET's voltages at
     a retry from the accepted points, its dctran.c and b4v5ld.c as read in the public ngspice repository)
     is not shown.
   - **Tried: itl4 = 40** (the Newton iteration limit a timepoint, default 10), in the deck's options, on
-    all six: each record again bit for bit the CI's, so no timepoint in them reached ten iterations and the
-    refused step before each flip is a truncation refusal, not a failed Newton solve. Not adopted (it
-    changes nothing). Fifth recorded look at this row, second setting tried (after the stop-and-resume of
-    the first look).
+    all six: each record again bit for bit the CI's. So either no timepoint in them needed more than ten
+    Newton iterations, or one that did failed at forty as well and its retry did not depend on where the
+    failed iterations ended; the records cannot tell which, nor whether the long step before each flip was
+    refused by the truncation check or by Newton. Not adopted (it changes nothing). Fifth recorded look at
+    this row, second setting tried (after the stop-and-resume of the first look).
   - **Not tried, with their cost:** a maximum step. In ss_hot sample 2's record 4,303 of 67,408 accepted
     steps exceed 50 ns; a 50 ns limit would add about 15,700 timepoints (23 %), 100 ns about 6,400 (9.5 %),
     200 ns about 2,300 (3.5 %; the flips follow steps of 47 to 73 ns, so 200 ns would not reach them). The
@@ -594,6 +595,43 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   extracted, the rest schematic) against 5.4 to 7.9 nA in the run of 9fe37ee, as 24 clock-generator
   transistors and four inverters' second fingers, all leaking at 70 C, are gone; pd_clk_stopped_high 0.41 to
   1.04 nA against 0.42 to 1.17 nA. Not traced device by device.
+
+## Cost of a clock cycle, fourth look: folded couplings (design review B-5; 2026-12-25)
+
+- **Where.** The four drawn leaves carry 2,075 extracted capacitors in every whole-core bench (integ1 773,
+  integ2 846, bias 257, comparator 199); 976 of them are under 0.1 fF and hold 31 fF of 5,877 fF, and 917 of
+  those join two signal nets (neither VDD nor VSS). The second and third looks put the capacitors at about a
+  quarter of a cycle (integ1's 6 %, the three others' 18 %).
+- **Change (fifth recorded attempt at B-5's half).** The netlist each whole-core bench simulates for a drawn
+  leaf is the project's own (pulsdm.toml's extracted keys): signoff's extraction (`signoff extract` through
+  the leaf's configuration, written by `make layout`) with every coupling under 0.1 fF between two signal nets
+  removed and its value added to each of its two nets' capacitance to VSS (layout/fold_couplings.py,
+  tests/test_fold_couplings.py). Each net keeps its total capacitance; every capacitor to VDD or VSS stays,
+  so no path of the supply ripple is lost; 2,075 capacitors become 1,158. The leaves' own configurations
+  (integ1.toml and the others) still sign off on signoff's extraction as it is.
+- **Cost.** The 24-cycle dc_track deck at tt, xdc 0.3 (37.6 cycles from time zero), copies of the CI run's
+  folder, two full and two folded side by side with two other runs on the machine: 95.9 and 95.9 s CPU full,
+  89.9 and 87.9 s folded (0.93); Newton iterations 51,261 against 51,233, accepted timepoints 8,657 against
+  8,670; the same 15 ones, idd 25.5607 against 25.5604 uA.
+- **Converged (L-1, L-6).** integ1_psrr at tt, nominal (signoff's run folder, its start-up file; /work/exp,
+  not kept): full extraction 91.63 dB, |X_eq(1 kHz)| 0.524 uV, x_eq mean 0.0051 mV, spread 1.263 mV; folded
+  97.22 dB, 0.276 uV, 0.0056 mV, 1.212 mV; folded at reltol 1e-5 and the default chgtol 99.94 dB, 0.201 uV,
+  0.0060 mV, 1.211 mV (2.5 times the CPU time). The folded run lies 0.075 uV from the 1e-5 run in its 1 kHz
+  term (L-6 allows 3.5 uV), 0.0004 mV in its mean (L-1: 0.05 mV) and 0.06 % in its spread (L-1: 10 %); it
+  lies 0.25 uV from the full extraction.
+- **Latch flips, counted over the 40 records** (the same 40 seeds, folded, Q, QB, CLKC, SB, RB, the DAC selects,
+  P2D, P1, DOUT and CLK saved; changes of Q with CLKC low and SB, RB at VDD): ten in all. One at t = 0.01 us
+  (the latch leaving the operating point's middle), four at 41.02 us (a CLK rise during the wake, before
+  READY, in ff_cold samples 4 and 5 twice, ff_hot sample 3: before the record, so no figure sees them; the
+  second look saw the same kind), and five in phase 2 of the record, 2.3 to 2.4 us after a CLK rise as in
+  the fourth look at the flips (ss_cold samples 2 and 3, ss_hot samples 4, 6 and 8), which psrr_post.py
+  refuses (ss_hot sample 6's as a skipped phase). With the full extraction the CI run of 6fdba81 refused six
+  (ss_cold 5, ss_hot 2, 4, 5, 6, 7); which samples flip moves with the trajectory, the number does not
+  (5 against 6 of 40). The accepted records read 62.6 to 97.7 dB (tt 66.4 to 86.9, ss_cold 67.6 to 79.7,
+  ss_hot 71.2 to 97.7, ff_cold 63.2 to 85.0, ff_hot 62.6 to 81.7) against 61.3 to 95.8 dB full.
+- **Adopted.** A cycle costs about 0.93 of what it did with every leaf extracted in full; with the earlier
+  figure that is about 0.79 of the main of 520e87a in CPU time, still short of B-5's half (signoff/pending
+  cycle_cost).
 
 ## Integrator 1's twins (layout/pulsdm_integ1.tcl)
 

@@ -30,4 +30,4 @@ README's results table with the run that made them.
 | B-2 planted faults stop being caught once their blocks are drawn | a fault in a drawn block patches its schematic and its script alike; patches rebased after each redraw | tests/faults/bias_startup_gate.patch edits xschem/pulsdm_bias.sch and layout/pulsdm_bias.tcl (build "make netlist layout", in pulsdm.toml and in signoff/bias.toml, where the bias is extracted); the two integ1 patches rebased on the redrawn integ1 script and the shared devices.tcl (patched GDS checked equal before and after the move), and again on the mirror-twin redraw (ota1_min_input_pair's patched copy builds and matches in lvs; a fault-only run of pulsdm.toml on 2026-12-24 caught all three: sndr 73.8 to 74.4 dB, bias_start with no start, logic_bench) | met: every fault caught in the CI runs of commits 9fe37ee and 7c1b888 (bias start-up gate by bias_start in pulsdm.toml and in bias.toml on the drawn bias, OTA1 minimum pair by sndr at 73.8 to 74.4 dB, early count by logic_bench, integ1's slip by lvs) |
 | B-3 two new rows could not be met as worded | the comparator drawn in the same step; the model states the 3 sigma comparator offset beside the nominal and prints the worse SNDR; a sample row shows the comparator's sigma | layout/pulsdm_comp.tcl and signoff/comp.toml (row comp_decision); benches/model_bench.py runs the model at the nominal offset and at +-45 mV and prints sndr_db as the worst; benches/comp_offset.sp, row comp_offset (8 samples at tt and ss_cold, at most 45 mV) in pulsdm.toml; signoff/integ2.toml's row reads the drawn comparator | met in the CI runs of commits 9fe37ee and 7c1b888 (the same figures): comp_offset at most 8 mV (tt) and 6 mV (ss_cold) over 8 samples each, comp_decision 2.2 to 6.9 ns, ota2_gain 69.4 to 70.7 dB, sndr 87.88 to 88.71 dB as the worst of nominal and +-45 mV; since commit f255fee the comparator is extracted in pulsdm.toml's whole-core benches too |
 | B-4 the drawn macro would have been the analog core only | pulsdm_macro with the sequencer's post-flow netlist; its lvs, LEF and row | none yet (next issue; signoff/pending macro) | open |
-| B-5 the run-time arithmetic did not give the budget | a cycle at most half of the main of 520e87a, side by side in batches of eight; CI within 75 minutes | where the time goes, by block and by edge, four attempts and the drawn leaves' cost in the design notes ("Cost of a clock cycle, second look", "third look"); the lean clock generator adopted (114 to 90 transistors), with clkgen_check at the five corners, `make crossings` (docs/corners.md) and its convergence against reltol 1e-5 (L-1 bounds met); CI's wall time | missed: best figure 0.77 of that main in CPU time (0.85 in wall time) in a batch of eight, about 0.85 with the four leaves extracted; CI of commit 6fdba81, every drawn leaf extracted in every bench, took 112.9 minutes on a clean clone (82.9 for 7c1b888, integ1 alone extracted); signoff/pending cycle_cost, ci_budget |
+| B-5 the run-time arithmetic did not give the budget | a cycle at most half of the main of 520e87a, side by side in batches of eight; CI within 75 minutes | where the time goes, by block and by edge, five attempts and the drawn leaves' cost in the design notes ("Cost of a clock cycle, second look", "third look", "fourth look"); the lean clock generator adopted (114 to 90 transistors), and the leaves' couplings under 0.1 fF folded to VSS (0.93 a cycle, converged, the same flip count over the 40 psrr records), with clkgen_check at the five corners, `make crossings` (docs/corners.md) and its convergence against reltol 1e-5 (L-1 bounds met); CI's wall time | missed: best figure 0.77 of that main in CPU time (0.85 in wall time) in a batch of eight, about 0.85 with the four leaves extracted, about 0.79 with their small couplings folded; CI of commit 6fdba81, every drawn leaf extracted in every bench, took 112.9 minutes on a clean clone (82.9 for 7c1b888, integ1 alone extracted); signoff/pending cycle_cost, ci_budget |
