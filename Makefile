@@ -45,11 +45,11 @@ sim: netlist rtl layout
 pytest: netlist rtl layout
 	$(PYTHON) -m pytest -q -rxX tests
 
-# Every configuration in signoff/: the drawn leaves, each in its own (integ1, integ2, bias, comp: drc, lvs,
+# Every configuration in signoff/: the drawn leaves, each in its own (integ1, integ2, bias, comp, clkgen: drc, lvs,
 # pex, its own row), then the whole modulator (pulsdm.toml). The leaves' runs (a few minutes each, two cores)
 # go one after the other beside pulsdm.toml, their output kept in build/signoff_leaves.log and printed after.
 # Each verdict is kept; the target fails if any run fails.
-LEAF_CONFIGS := integ1 integ2 bias comp
+LEAF_CONFIGS := integ1 integ2 bias comp clkgen
 signoff: netlist rtl layout
 	( rc=0; for c in $(LEAF_CONFIGS); do echo "== signoff run signoff/$$c.toml"; \
 	    signoff run signoff/$$c.toml -j 2 || rc=1; done; exit $$rc ) > build/signoff_leaves.log 2>&1 & p=$$!; \

@@ -114,7 +114,7 @@ VPD pd 0 PWL(0 0 1.740625e-05 0 1.741125e-05 {vdd})
 RPD pd pdx 1k
 * ---- XH ----
 VDDxh vddxh 0 {vdd}
-VCKxh ckxhs 0 PWL(0 0 1.000000e-06 0 1.005000e-06 {vdd} 2.953125e-06 {vdd} 2.958125e-06 0 4.906250e-06 0 4.911250e-06 {vdd} 6.859375e-06 {vdd} 6.864375e-06 0 8.812500e-06 0 8.817500e-06 {vdd} 1.076563e-05 {vdd} 1.077063e-05 0) 1.271875e-05 0 1.272375e-05 {vdd})
+VCKxh ckxhs 0 PWL(0 0 1.000000e-06 0 1.005000e-06 {vdd} 2.953125e-06 {vdd} 2.958125e-06 0 4.906250e-06 0 4.911250e-06 {vdd} 6.859375e-06 {vdd} 6.864375e-06 0 8.812500e-06 0 8.817500e-06 {vdd} 1.076563e-05 {vdd} 1.077063e-05 0 1.271875e-05 0 1.272375e-05 {vdd})
 RCKxh ckxhs ckxh 1k
 VQxh qxh 0 PULSE(0 {vdd} {1u+30n} 1n 1n {tck-1n} {2*tck})
 VQBxh qbxh 0 PULSE({vdd} 0 {1u+30n} 1n 1n {tck-1n} {2*tck})
@@ -134,7 +134,7 @@ CDACNxh dacnxh vss 100f
 CDACNBxh dacnbxh vss 100f
 * ---- XL ----
 VDDxl vddxl 0 {vdd}
-VCKxl ckxls 0 PWL(0 0 1.000000e-06 0 1.005000e-06 {vdd} 2.953125e-06 {vdd} 2.958125e-06 0 4.906250e-06 0 4.911250e-06 {vdd} 6.859375e-06 {vdd} 6.864375e-06 0 8.812500e-06 0 8.817500e-06 {vdd} 1.076563e-05 {vdd} 1.077063e-05 0 1.271875e-05 0 1.272375e-05 {vdd} 1.467188e-05 {vdd} 1.467688e-05 ))
+VCKxl ckxls 0 PWL(0 0 1.000000e-06 0 1.005000e-06 {vdd} 2.953125e-06 {vdd} 2.958125e-06 0 4.906250e-06 0 4.911250e-06 {vdd} 6.859375e-06 {vdd} 6.864375e-06 0 8.812500e-06 0 8.817500e-06 {vdd} 1.076563e-05 {vdd} 1.077063e-05 0 1.271875e-05 0 1.272375e-05 {vdd} 1.467188e-05 {vdd} 1.467688e-05 0)
 RCKxl ckxls ckxl 1k
 VQxl qxl 0 PULSE(0 {vdd} {1u+30n} 1n 1n {tck-1n} {2*tck})
 VQBxl qbxl 0 PULSE({vdd} 0 {1u+30n} 1n 1n {tck-1n} {2*tck})

@@ -42,6 +42,7 @@ LEAVES = {
     "integ2": "integ2, the comparator and the bias extracted (C) in its bench",
     "bias": "the bias extracted (C)",
     "comp": "the comparator extracted (C)",
+    "clkgen": "the clock generator and the comparator extracted (C) in its bench",
 }
 SOURCE = {
     "model": "model; parameters from block simulations at the corner (" + VIEWS + ")",

@@ -32,19 +32,20 @@ ngspice with its wake-up sequencer (SystemVerilog) co-simulated through d_cosim.
 ```
 
 Leaves (xschem, one block a file, under xschem/, each drawn by hand): pulsdm_bias, pulsdm_integ1,
-pulsdm_integ2, pulsdm_comp, pulsdm_clkgen. Four of them are also drawn as layout, each by one Magic Tcl script
+pulsdm_integ2, pulsdm_comp, pulsdm_clkgen. All five are also drawn as layout, each by one Magic Tcl script
 (layout/pulsdm_<cell>.tcl, with the kit-device procedures of layout/devices.tcl; `make layout`; pictures
 docs/<block>_layout.png by `make layout-png`): integrator 1 (common-centroid Cs1/Ci1 array in a ring of
 dummies, interdigitated input pair, the halves mirror twins about one axis, guard rings), integrator 2 (Cs2, Ci2 and Cd2 of each side
 from one unit, the sides interleaved by column, halves mirror twins), the bias (constant-gm core MN2 MN2 MN1
 MN2 MN2, res_high_po bars with dummy ends, decoupling MIMs with nothing over them) and the comparator (input
-pair A B | B A, the cell mirror-symmetric). Each drawn leaf is signed off in its own configuration
-(signoff/integ1.toml, integ2.toml, bias.toml, comp.toml: drc, lvs, extraction, one row of its own). Every
+pair A B | B A, the cell mirror-symmetric) and the clock generator (one NMOS and one PMOS row in compact
+groups, nets that switch against each other kept off neighbouring tracks). Each drawn leaf is signed off in its own configuration
+(signoff/integ1.toml, integ2.toml, bias.toml, comp.toml, clkgen.toml: drc, lvs, extraction, one row of its own). Every
 bench of signoff/pulsdm.toml simulates the four drawn leaves extracted (capacitance only; the couplings under
 0.1 fF between two signal nets folded into each net's capacitance to VSS by layout/fold_couplings.py, which
 `make layout` runs on signoff's extraction: 7 % off a whole-core cycle, shown converged and with the same count
 of solver flips over the 40 psrr records; design notes, "Cost of a clock cycle, fourth look"); the clock
-generator is still its schematic there. Integrator 1's halves are drawn as mirror twins: each net and its
+generator is still its schematic there (signoff/pending, clkgen_in_core: CI's time). Integrator 1's halves are drawn as mirror twins: each net and its
 twin match within 1 % or 0.5 fF on the extracted block (layout/integ1_twins.py, tests/test_integ1_twins.py),
 where 81 pairs did not before; integ1_psrr at tt on nominal devices went from 82.79 dB to 91.63 dB
 (|X_eq(1 kHz)| 1.45 to 0.52 uV; `signoff sim signoff/pulsdm.toml integ1_psrr --corner tt --samples 0`, the

@@ -17,11 +17,11 @@ Second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator
 The figures in this datasheet come from simulation only (ngspice 45 with the kit's models; no silicon). Each
 figure says where it comes from: the behavioural **model** (parameters from block simulations at the corner),
 the **schematic** (xschem leaves, hand-SPICE top with estimated wire loads), or the **extracted layout**
-(drawn in Magic, capacitance extracted). Integrators 1 and 2, the bias and the comparator are drawn; each is
-judged extracted in its own configuration (rows ota1_gain, ota2_gain, bias_start and comp_decision below),
-and the whole-modulator benches simulate them extracted where the results table's run says so (its source
-column). The clock generator is not drawn yet; its schematic was made lean for simulation run time (90
-transistors).
+(drawn in Magic, capacitance extracted). All five leaves are drawn; each is judged extracted in its own
+configuration (rows ota1_gain, ota2_gain, bias_start, comp_decision and clkgen_nonoverlap below), and the
+whole-modulator benches simulate integrators 1 and 2, the bias and the comparator extracted (couplings under
+0.1 fF between signal nets folded to VSS) where the results table's run says so (its source column); the
+clock generator, made lean for simulation run time (90 transistors), is still its schematic there.
 
 ## Block diagram
 
@@ -55,11 +55,13 @@ bottom-plate (delayed left-plate phases).
 ![Integrator 1 as drawn (docs/integ1_layout.png, `make layout-png`)](integ1_layout.png)
 
 Drawn leaves (each by its own Magic Tcl script; areas from signoff's lvs of each configuration): integrator 1
-46,664 um2 (its halves mirror twins), integrator 2 16,022 um2, bias 17,902 um2, comparator 1,059 um2.
+46,664 um2 (its halves mirror twins), integrator 2 16,022 um2, bias 17,902 um2, comparator 1,059 um2, clock
+generator 3,742 um2 (non-overlap 12.98 ns at ff_cold to 39.49 ns at ss_cold, extracted; signoff/clkgen.toml).
 
 ![Integrator 2 as drawn (docs/integ2_layout.png)](integ2_layout.png)
 ![Bias as drawn (docs/bias_layout.png)](bias_layout.png)
 ![Comparator as drawn (docs/comp_layout.png)](comp_layout.png)
+![Clock generator as drawn (docs/clkgen_layout.png)](clkgen_layout.png)
 
 ## Pins
 

@@ -773,6 +773,38 @@ CI (README).
   fit's B and C, both near its resolution. No row reads these parameters (the model's SNDR runs with no
   ripple).
 
+## The clock generator drawn (layout/pulsdm_clkgen.tcl, signoff/clkgen.toml; 2026-12-25)
+
+- **Drawn.** One NMOS row in a p-tap ring and one PMOS row in an n-well with its n-tap ring, the groups left
+  to right in the schematic's order (PD and CLK inverters with the EN latch, the clock gate, phase 1, phase 2,
+  the DAC-enable latch, the DAC-select NAND3s and their inverters); series stacks and inverters on a common
+  supply strip share diffusion; metal1/metal3 stubs, metal2 channel tracks cut into one segment a group,
+  metal3 spines in a bay after each group. The 13 outputs leave on metal3 at the top edge, CLK, EN, PD, Q and
+  QB at the bottom. 90 devices, lvs match, drc 0, area 3,741.7 um2 (about 107 x 35 um).
+- **What failed.** The first drawing put each phase's N beside its NB on the tracks and in the bay: the
+  extraction gave 10.2 fF between N1 and N1B and 11.5 fF between N2 and N2B, two nets that switch against
+  each other, and the non-overlap came out 27.3 ns at tt and 17.3 to 50.5 ns over the five corners against
+  the schematic's 22.1 and 14.2 to 36.3 ns (the gap P1 to P2 3 ns longer than P2 to P1).
+- **Cause and fix.** Miller coupling between opposite-switching neighbours slows both edges. In each phase the
+  nets that move with N (N, P, CLKC, PD) now lie apart from those that move against it (NB, PB, S, PDB), on
+  the tracks and in the bay; only the order of the track lists changed. N1 to N1B 5.0 fF, N2 to N2B 2.8 fF;
+  non-overlap 20.81 ns at tt.
+- **Row (clkgen_nonoverlap, at least 10 ns; `signoff run signoff/clkgen.toml -j 2`, 2026-12-25, SIGNOFF
+  PASS, the clock generator and the comparator extracted):** non-overlap least/largest tt 20.81/23.33 ns,
+  ss_cold 35.57/39.49, ss_hot 34.50/38.27, ff_cold 12.98/14.67, ff_hot 14.70/16.53; delayed-phase lag
+  10.64 (ff_cold) to 34.01 ns (ss_cold). The row's bench is benches/clkgen_nonoverlap.sp, the part of
+  clkgen_check that the row reads (the 40, 50 and 60 % instances, cycles 5 and 6, the same measures, 28 us
+  instead of 77 us, three clock generators instead of six): about 95 s a corner, where clkgen_check at ss_cold
+  had not ended after 7.5 minutes,
+  and the same figures to two decimals as clkgen_check on the same drawing (the helper's scratch run).
+- **Not done here:** the clock generator's layout key in pulsdm.toml (signoff/pending clkgen_in_core): each
+  whole-core bench would carry its 660 fF of wiring, and CI's time has no room for it yet.
+- **Found in clkgen_check.** The CLK of its XH instance (power-down with CLK stopped high) had a stray
+  parenthesis in its PWL, which ended the list at 10.77 us with CLK low, so XH checked power-down with CLK
+  stopped low, as XL does; XL's PWL ended on a time with no value. Both lists are mended. The whole-core
+  powerdown bench's pd_clk_stopped_high row, which stops the bench's CLK high, was not affected. clkgen_check
+  was rerun at tt on the schematic after the mend; its XH and XL figures are in the review of this change.
+
 ## Model bench decks as plain files (benches/model/)
 
 - The four decks that benches/model_bench.py wrote as Python text are plain decks now (ota.sp, comp.sp,
