@@ -90,8 +90,11 @@ DRAWN      := $(patsubst layout/%.tcl,%,$(wildcard layout/pulsdm_*.tcl))
 # the couplings under 0.1 fF between two signal nets folded into each net's capacitance to VSS
 # (layout/fold_couplings.py; design notes, "Cost of a clock cycle, fourth look"). Seconds a leaf.
 FOLDED     := pulsdm_integ1 pulsdm_integ2 pulsdm_bias pulsdm_comp
-.PHONY: layout layout-png
-layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN))) $(addprefix build/extracted/,$(addsuffix .folded.spice,$(FOLDED)))
+# `make gds` draws the GDS alone: signoff extract runs signoff's layout-against-schematic match, so a build that
+# must let a layout slip through to signoff's own lvs (integ1.toml's planted fault) stops before it.
+.PHONY: layout gds layout-png
+gds: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
+layout: gds $(addprefix build/extracted/,$(addsuffix .folded.spice,$(FOLDED)))
 
 build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	@mkdir -p build/layout

@@ -629,6 +629,11 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   (ss_cold 5, ss_hot 2, 4, 5, 6, 7); which samples flip moves with the trajectory, the number does not
   (5 against 6 of 40). The accepted records read 62.6 to 97.7 dB (tt 66.4 to 86.9, ss_cold 67.6 to 79.7,
   ss_hot 71.2 to 97.7, ff_cold 63.2 to 85.0, ff_hot 62.6 to 81.7) against 61.3 to 95.8 dB full.
+- **What failed on the way.** The first CI run with it (commit 51d27de, stopped after 27 minutes) failed
+  integ1.toml's planted fault: its build, `make layout`, now runs `signoff extract`, whose match refused the
+  slipped layout, so the build failed before signoff's lvs could catch the slip. Fix: `make gds` draws the
+  GDS alone, and that fault builds with it; faults that patch schematic and layout alike keep `make netlist
+  layout` (the ota1_min_input_pair patch, applied to a clone, builds with the extraction).
 - **Adopted.** A cycle costs about 0.93 of what it did with every leaf extracted in full; with the earlier
   figure that is about 0.79 of the main of 520e87a in CPU time, still short of B-5's half (signoff/pending
   cycle_cost).
