@@ -51,8 +51,9 @@ where 81 pairs did not before; integ1_psrr at tt on nominal devices went from 82
 (|X_eq(1 kHz)| 1.45 to 0.52 uV; `signoff sim signoff/pulsdm.toml integ1_psrr --corner tt --samples 0`, the
 old and new layouts side by side, 2026-12-24, extracted leaves). Over the mismatch samples it read 71.2 to
 96.8 dB in the CI run of commit 7c1b888 (integ2, the bias and the comparator then schematic, all 40 records
-accepted) and 61.3 to 95.8 dB over the 34 records accepted in the CI run of commit 6fdba81; that run refused
-six records for the solver's latch flips (five at ss_hot), so the row is listed in signoff/pending (design
+accepted), 61.3 to 95.8 dB over the 34 records accepted in the CI run of commit 6fdba81 and 62.6 to 86.8 dB
+over the 34 accepted in that of d7716ae (folded couplings); each run refused six records for the solver's
+latch flips (all at ss_cold and ss_hot), so the row is listed in signoff/pending (design
 notes, "Latch flips in the solver", third and fourth looks: each refused record holds a change of the
 comparator's latch and the DAC selects in phase 2, in one short step after a refused long one, reproduced
 bit for bit outside signoff with its start-up file; no setting within CI's time removes it yet). The clock generator was made lean for run time (90 transistors, one
@@ -86,40 +87,41 @@ every row of signoff/pulsdm.toml, because not every leaf is drawn. Rows pending 
 signoff/pending, which CI prints.
 
 <!-- results:begin -->
-Figures of the CI run of commit 6fdba81 on a clean clone (2026-12-24, 112.9 minutes): signoff/pulsdm.toml ended SIGNOFF OPEN; signoff/integ1.toml SIGNOFF PASS, signoff/integ2.toml SIGNOFF PASS, signoff/bias.toml SIGNOFF PASS, signoff/comp.toml SIGNOFF PASS. Written by docs/tables.py from those runs' spec/values.csv and report.json.
+Figures of the CI run of commit d7716ae on a clean clone (2026-12-25, 90.0 minutes): signoff/pulsdm.toml ended SIGNOFF OPEN; signoff/integ1.toml SIGNOFF PASS, signoff/integ2.toml SIGNOFF PASS, signoff/bias.toml SIGNOFF PASS, signoff/comp.toml SIGNOFF PASS, signoff/clkgen.toml SIGNOFF PASS. Written by docs/tables.py from those runs' spec/values.csv and report.json.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from | state |
 |---|---|---|---|---|---|---|---|---|
-| sndr: SNDR, 0.5 Hz to 500 Hz, -6 dBFS tone, OSR 256, model with parameters from the extracted blocks | >= 78 dB | 88.3 | 88.7 | 88.16 | 88.57 | 87.8 | model; parameters from block simulations at the corner (integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top)) | met |
-| ota1_gain: First OTA DC gain with its integrator load, extracted | >= 60 dB | 76.47 | 75.38 | 76.08 | 76.82 | 77.27 | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| integ1_psrr: First integrator supply rejection, input-referred, 20 mV 1 kHz VDD ripple over 256 cycles, extracted, with mismatch | >= 55 dB |  |  |  |  |  | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | error (pending: see signoff/pending) |
-| idd_active: Active supply current from VDD, 1.8 V, 256 kHz, typical, transistors | <= 80 uA | 25.56 |  |  |  |  | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| ipd: Power-down current from VDD at 70 C, analog blocks, transistors, entered by EN, clock running or stopped | <= 200 nA | 1.208 | 1.345 | 1.345 | 1.63 | 1.63 | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| wakeup: Wake-up from enable to ready, counted reset included, transistors with the sequencer | <= 60 us | 36.65 | 36.65 | 36.65 | 36.65 | 36.65 | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| wakeup_bias: Bias current at ready against its final value, transistors | <= 2 % | 0.005601 | 0.007939 | 0.005975 | 0.00579 | 0.004269 | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| agreement: Ones density over 256 cycles from reset, DC inputs of +-0.25 full scale: model against transistors | <= 0.02 | 0 | 0 | 0 | 0 | 0 | model against transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| function_tt: Bitstream mean against DC input from reset, whole modulator on transistors, in full-scale units | <= 0.01 | 0.002344 (xdc=-0.6), 0.0007813 (xdc=-0.3), 0 (xdc=0), 0.0007813 (xdc=0.3), 0.002344 (xdc=0.6) |  |  |  |  | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| function: Bitstream mean against DC input from reset, whole modulator on transistors, every corner, in full-scale units | <= 0.02 | 0.003906 (xdc=-0.5), 0.003906 (xdc=0.5) | 0.003906 (xdc=-0.5), 0.003906 (xdc=0.5) | 0.007812 (xdc=-0.5), 0.007812 (xdc=0.5) | 0.003906 (xdc=-0.5), 0.003906 (xdc=0.5) | 0 (xdc=-0.5), 0.003906 (xdc=0.5) | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| ota1_pm: First OTA differential loop phase margin, worse of its sampling and integrating configurations | >= 60 deg | 76.35 | 76.35 | 76.35 | 76.35 | 76.35 | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| ota1_cm_pm: First OTA common-mode feedback loop phase margin, worst of its sampling, integrating and reset configurations | >= 45 deg | 76.35 | 76.35 | 76.35 | 76.35 | 76.35 | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| ota2_pm: Second OTA differential loop phase margin, worse of its sampling and integrating configurations | >= 60 deg | 76.35 | 76.35 | 76.35 | 76.35 | 76.35 | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| ota2_cm_pm: Second OTA common-mode feedback loop phase margin, worst of its sampling, integrating and reset configurations | >= 45 deg | 67.99 | 69.4 | 69.13 | 69.11 | 68.8 | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| bias_start: Bias start-up from a VDD ramp: time to within 2% of final current | <= 50 us | 7.997 | 9.542 | 8.462 | 8.561 | 8.277 | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| sndr: SNDR, 0.5 Hz to 500 Hz, -6 dBFS tone, OSR 256, model with parameters from the extracted blocks | >= 78 dB | 88.3 | 88.67 | 88.17 | 88.56 | 87.84 | model; parameters from block simulations at the corner (integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top)) | met |
+| ota1_gain: First OTA DC gain with its integrator load, extracted | >= 60 dB | 76.47 | 75.38 | 76.08 | 76.82 | 77.27 | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| integ1_psrr: First integrator supply rejection, input-referred, 20 mV 1 kHz VDD ripple over 256 cycles, extracted, with mismatch | >= 55 dB |  |  |  |  |  | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | error (pending: see signoff/pending) |
+| idd_active: Active supply current from VDD, 1.8 V, 256 kHz, typical, transistors | <= 80 uA | 25.56 |  |  |  |  | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| ipd: Power-down current from VDD at 70 C, analog blocks, transistors, entered by EN, clock running or stopped | <= 200 nA | 0.9851 | 0.8815 | 0.8815 | 1.675 | 1.675 | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| wakeup: Wake-up from enable to ready, counted reset included, transistors with the sequencer | <= 60 us | 36.65 | 36.65 | 36.65 | 36.65 | 36.65 | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| wakeup_bias: Bias current at ready against its final value, transistors | <= 2 % | 0.004712 | 0.006887 | 0.00526 | 0.004606 | 0.003419 | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| agreement: Ones density over 256 cycles from reset, DC inputs of +-0.25 full scale: model against transistors | <= 0.02 | 0 | 0 | 0.007812 | 0 | 0 | model against transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| function_tt: Bitstream mean against DC input from reset, whole modulator on transistors, in full-scale units | <= 0.01 | 0.002344 (xdc=-0.6), 0.0007813 (xdc=-0.3), 0 (xdc=0), 0.0007813 (xdc=0.3), 0.002344 (xdc=0.6) |  |  |  |  | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| function: Bitstream mean against DC input from reset, whole modulator on transistors, every corner, in full-scale units | <= 0.02 | 0.003906 (xdc=-0.5), 0 (xdc=0.5) | 0.003906 (xdc=-0.5), 0 (xdc=0.5) | 0.003906 (xdc=-0.5), 0.003906 (xdc=0.5) | 0 (xdc=-0.5), 0.003906 (xdc=0.5) | 0.003906 (xdc=-0.5), 0.003906 (xdc=0.5) | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| ota1_pm: First OTA differential loop phase margin, worse of its sampling and integrating configurations | >= 60 deg | 76.35 | 76.35 | 76.35 | 76.35 | 76.35 | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| ota1_cm_pm: First OTA common-mode feedback loop phase margin, worst of its sampling, integrating and reset configurations | >= 45 deg | 76.35 | 76.35 | 76.35 | 76.35 | 76.35 | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| ota2_pm: Second OTA differential loop phase margin, worse of its sampling and integrating configurations | >= 60 deg | 76.35 | 76.35 | 76.35 | 76.35 | 76.35 | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| ota2_cm_pm: Second OTA common-mode feedback loop phase margin, worst of its sampling, integrating and reset configurations | >= 45 deg | 68.05 | 69.44 | 69.17 | 69.13 | 68.81 | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| bias_start: Bias start-up from a VDD ramp: time to within 2% of final current | <= 50 us | 8.009 | 9.541 | 8.462 | 8.555 | 8.276 | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
 | logic_bench: Self-checking bench of the wake-up sequencer against its reference model: failures | <= 0 | 0 |  |  |  |  | RTL, Icarus | met |
 | logic_reset: Reset test in Icarus: outputs unknown after reset | <= 0 | 0 |  |  |  |  | RTL, Icarus | met |
 | flow_setup: Sequencer after the stock OpenROAD flow: worst setup slack over slow and fast corners, 5% derate | >= 0 ns | 19.49 |  |  |  |  | routed layout of the sequencer (ORFS, sky130hd), OpenSTA | met |
 | flow_hold: Sequencer after the stock OpenROAD flow: worst hold slack over slow and fast corners, 5% derate | >= 0 ns | 0.1507 |  |  |  |  | routed layout of the sequencer (ORFS, sky130hd), OpenSTA | met |
 | flow_violations: Sequencer after the stock OpenROAD flow: routing violations | <= 0 | 0 |  |  |  |  | routed layout of the sequencer (ORFS, sky130hd), OpenSTA | met |
-| sndr_stretch: Stretch: SNDR at -6 dBFS, model with extracted parameters | >= 84 dB (stretch) | 88.3 | 88.7 | 88.16 | 88.57 | 87.8 | model; parameters from block simulations at the corner (integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top)) | not run |
-| ipd_stretch: Stretch: power-down current from VDD at 70 C | <= 50 nA (stretch) | 1.208 | 1.345 | 1.345 | 1.63 | 1.63 | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | not run |
-| switch_ron: Project budget (design review DR-5): input and DAC transmission-gate on-resistance over 0.3 to 1.5 V, every corner | <= 20 kohm | 4.33 | 12.22 | 8.223 | 2.598 | 2.792 | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| ota1_gain_swing: Project budget (design review DR-9): lowest incremental OTA1 gain over +-0.40 V single-ended around its actual output CM | >= 60 dB | 74.22 | 72.08 | 65.77 | 75.86 | 75.45 | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| pd_clk_stopped_high: Project row (second review, case 1): power-down current when CLK stops high before EN falls | <= 200 nA | 0.5154 | 0.3891 | 0.3891 | 0.9932 | 0.9932 | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| sndr_stretch: Stretch: SNDR at -6 dBFS, model with extracted parameters | >= 84 dB (stretch) | 88.3 | 88.67 | 88.17 | 88.56 | 87.84 | model; parameters from block simulations at the corner (integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top)) | not run |
+| ipd_stretch: Stretch: power-down current from VDD at 70 C | <= 50 nA (stretch) | 0.9851 | 0.8815 | 0.8815 | 1.675 | 1.675 | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | not run |
+| switch_ron: Project budget (design review DR-5): input and DAC transmission-gate on-resistance over 0.3 to 1.5 V, every corner | <= 20 kohm | 4.33 | 12.22 | 8.223 | 2.598 | 2.792 | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| ota1_gain_swing: Project budget (design review DR-9): lowest incremental OTA1 gain over +-0.40 V single-ended around its actual output CM | >= 60 dB | 74.22 | 72.07 | 65.76 | 75.85 | 75.44 | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| pd_clk_stopped_high: Project row (second review, case 1): power-down current when CLK stops high before EN falls | <= 200 nA | 0.5172 | 0.4012 | 0.4012 | 1.013 | 1.013 | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
 | comp_offset: Project row (design review B-3): comparator offset magnitude of each mismatch sample, within the 3 sigma budget the model assumes (sigma <= 15 mV) | <= 45 mV | 0 to 4 (8 samples) | 0 to 6 (8 samples) |  |  |  | transistors: the comparator's schematic alone, signoff's mismatch samples | met |
 | ota1_gain (signoff/integ1.toml): project's own row: OTA1 DC gain on the extracted integ1, loaded as in the modulator | >= 60 dB | 76.47 | 75.38 | 76.08 | 76.82 | 77.27 | integ1, integ2 and the bias extracted (C) in its bench | met |
 | ota2_gain (signoff/integ2.toml): project's own row: OTA2 DC gain on the extracted integ2 in place, loaded by the drawn comparator (limit 60 dB as OTA1's) | >= 60 dB | 70.29 | 69.44 | 70.36 | 69.59 | 70.72 | integ2, the comparator and the bias extracted (C) in its bench | met |
 | bias_start (signoff/bias.toml): project's own row on the drawn bias: bias start-up from a VDD ramp, time to within 2% of final IB1 (the specification's bias_start limit), extracted bias | <= 50 us | 7.997 | 9.542 | 8.462 | 8.561 | 8.277 | the bias extracted (C) | met |
 | comp_decision (signoff/comp.toml): project's own row: decision time through the SR latch at 1 mV differential, worse of +1 and -1 mV, extracted comparator | <= 50 ns | 3.425 | 6.887 | 5.847 | 2.187 | 2.268 | the comparator extracted (C) | met |
+| clkgen_nonoverlap (signoff/clkgen.toml): project's own row: non-overlap of P1/P1B and P2/P2B, switch-aware, least over CLK duty 40, 50 and 60 %, extracted clock generator driving a drawn comparator (architecture, Drawn views; budget 10 to 60 ns) | >= 10 ns | 20.81 | 35.57 | 34.5 | 12.98 | 14.7 | the clock generator and the comparator extracted (C) in its bench | met |
 <!-- results:end -->
 
 The phase-margin figures are estimates taken from the ports (design review DR-2); the method cannot resolve a
@@ -128,16 +130,17 @@ from .noise (ngspice has no periodic noise analysis). The convergence of the dec
 1e-5, and the cost of a clock cycle, are in the design notes ("Converged tolerance", "Cost of a clock
 cycle", "Device bypass").
 
-CI's run time: that run took 112.9 minutes on a clean clone (this session's machine; its integ1_psrr runs took
-443 to 554 s each; pulsdm.toml's rows 6,282 s and its faults 478 s), against 82.9 minutes for commit 7c1b888
-on the same machine: every bench now simulates integ2, the bias and the comparator extracted, and integ1's
-twin-drawn wiring. It is under CI's 120-minute cut, barely, and far over the 75 minutes that the architecture
-budgets (signoff/pending cycle_cost and ci_budget). pulsdm.toml ended SIGNOFF OPEN: 23 of 24 rows met; the
-row integ1_psrr is listed in signoff/pending, six of its 40 records having been refused for solver latch
-flips (the other 34 read 61.3 to 95.8 dB against 55 dB). Only SIGNOFF PASS is signed off.
+CI's run time: that run took 90.0 minutes on a clean clone (this session's machine, 2026-12-25; its integ1_psrr
+runs took 361 to 602 s each; pulsdm.toml's rows 5,156 s and its faults 214 s), against 112.9 minutes for commit
+6fdba81 on the same machine the day before (integ1_psrr runs 443 to 554 s, rows 6,282 s, faults 478 s): the
+drawn leaves' couplings under 0.1 fF folded to VSS, the model bench's supply deck at chgtol 1e-13 and out of
+the agreement bench. Commit 034c825, before those changes, took 117.3 minutes on CI's own machine. It is still over the 75 minutes that the architecture budgets (signoff/pending cycle_cost and
+ci_budget). pulsdm.toml ended SIGNOFF OPEN: 23 of 24 rows met; the row integ1_psrr is listed in
+signoff/pending, six of its 40 records having been refused for solver latch flips (the other 34 read 62.6 to
+86.8 dB against 55 dB). Only SIGNOFF PASS is signed off.
 Planted faults in that run: all caught (bias start-up gate by bias_start, OTA1 minimum input pair by sndr at
 73.8 to 74.4 dB, early count by logic_bench in pulsdm.toml; integ1's layout slip by lvs in integ1.toml; the
-bias start-up gate on the drawn bias in bias.toml). pytest: 110 passed, 2 xfailed.
+bias start-up gate on the drawn bias in bias.toml). pytest: 117 passed, 2 xfailed.
 
 Outside the table: the SNDR code's estimate test (tests/test_sndr.py) is a listed miss, printed by pytest on
 every run: the ideal loop at -10 dBFS gives 97.92 dB (OSR 256) and 83.13 dB (OSR 128) against the

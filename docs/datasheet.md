@@ -128,40 +128,41 @@ transistor rows from the whole macro or the block in place. Pending rows and the
 signoff/pending.
 
 <!-- results:begin -->
-Figures of the CI run of commit 6fdba81 on a clean clone (2026-12-24, 112.9 minutes): signoff/pulsdm.toml ended SIGNOFF OPEN; signoff/integ1.toml SIGNOFF PASS, signoff/integ2.toml SIGNOFF PASS, signoff/bias.toml SIGNOFF PASS, signoff/comp.toml SIGNOFF PASS. Written by docs/tables.py from those runs' spec/values.csv and report.json.
+Figures of the CI run of commit d7716ae on a clean clone (2026-12-25, 90.0 minutes): signoff/pulsdm.toml ended SIGNOFF OPEN; signoff/integ1.toml SIGNOFF PASS, signoff/integ2.toml SIGNOFF PASS, signoff/bias.toml SIGNOFF PASS, signoff/comp.toml SIGNOFF PASS, signoff/clkgen.toml SIGNOFF PASS. Written by docs/tables.py from those runs' spec/values.csv and report.json.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from | state |
 |---|---|---|---|---|---|---|---|---|
-| sndr: SNDR, 0.5 Hz to 500 Hz, -6 dBFS tone, OSR 256, model with parameters from the extracted blocks | >= 78 dB | 88.3 | 88.7 | 88.16 | 88.57 | 87.8 | model; parameters from block simulations at the corner (integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top)) | met |
-| ota1_gain: First OTA DC gain with its integrator load, extracted | >= 60 dB | 76.47 | 75.38 | 76.08 | 76.82 | 77.27 | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| integ1_psrr: First integrator supply rejection, input-referred, 20 mV 1 kHz VDD ripple over 256 cycles, extracted, with mismatch | >= 55 dB |  |  |  |  |  | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | error (pending: see signoff/pending) |
-| idd_active: Active supply current from VDD, 1.8 V, 256 kHz, typical, transistors | <= 80 uA | 25.56 |  |  |  |  | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| ipd: Power-down current from VDD at 70 C, analog blocks, transistors, entered by EN, clock running or stopped | <= 200 nA | 1.208 | 1.345 | 1.345 | 1.63 | 1.63 | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| wakeup: Wake-up from enable to ready, counted reset included, transistors with the sequencer | <= 60 us | 36.65 | 36.65 | 36.65 | 36.65 | 36.65 | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| wakeup_bias: Bias current at ready against its final value, transistors | <= 2 % | 0.005601 | 0.007939 | 0.005975 | 0.00579 | 0.004269 | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| agreement: Ones density over 256 cycles from reset, DC inputs of +-0.25 full scale: model against transistors | <= 0.02 | 0 | 0 | 0 | 0 | 0 | model against transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| function_tt: Bitstream mean against DC input from reset, whole modulator on transistors, in full-scale units | <= 0.01 | 0.002344 (xdc=-0.6), 0.0007813 (xdc=-0.3), 0 (xdc=0), 0.0007813 (xdc=0.3), 0.002344 (xdc=0.6) |  |  |  |  | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| function: Bitstream mean against DC input from reset, whole modulator on transistors, every corner, in full-scale units | <= 0.02 | 0.003906 (xdc=-0.5), 0.003906 (xdc=0.5) | 0.003906 (xdc=-0.5), 0.003906 (xdc=0.5) | 0.007812 (xdc=-0.5), 0.007812 (xdc=0.5) | 0.003906 (xdc=-0.5), 0.003906 (xdc=0.5) | 0 (xdc=-0.5), 0.003906 (xdc=0.5) | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| ota1_pm: First OTA differential loop phase margin, worse of its sampling and integrating configurations | >= 60 deg | 76.35 | 76.35 | 76.35 | 76.35 | 76.35 | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| ota1_cm_pm: First OTA common-mode feedback loop phase margin, worst of its sampling, integrating and reset configurations | >= 45 deg | 76.35 | 76.35 | 76.35 | 76.35 | 76.35 | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| ota2_pm: Second OTA differential loop phase margin, worse of its sampling and integrating configurations | >= 60 deg | 76.35 | 76.35 | 76.35 | 76.35 | 76.35 | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| ota2_cm_pm: Second OTA common-mode feedback loop phase margin, worst of its sampling, integrating and reset configurations | >= 45 deg | 67.99 | 69.4 | 69.13 | 69.11 | 68.8 | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| bias_start: Bias start-up from a VDD ramp: time to within 2% of final current | <= 50 us | 7.997 | 9.542 | 8.462 | 8.561 | 8.277 | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| sndr: SNDR, 0.5 Hz to 500 Hz, -6 dBFS tone, OSR 256, model with parameters from the extracted blocks | >= 78 dB | 88.3 | 88.67 | 88.17 | 88.56 | 87.84 | model; parameters from block simulations at the corner (integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top)) | met |
+| ota1_gain: First OTA DC gain with its integrator load, extracted | >= 60 dB | 76.47 | 75.38 | 76.08 | 76.82 | 77.27 | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| integ1_psrr: First integrator supply rejection, input-referred, 20 mV 1 kHz VDD ripple over 256 cycles, extracted, with mismatch | >= 55 dB |  |  |  |  |  | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | error (pending: see signoff/pending) |
+| idd_active: Active supply current from VDD, 1.8 V, 256 kHz, typical, transistors | <= 80 uA | 25.56 |  |  |  |  | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| ipd: Power-down current from VDD at 70 C, analog blocks, transistors, entered by EN, clock running or stopped | <= 200 nA | 0.9851 | 0.8815 | 0.8815 | 1.675 | 1.675 | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| wakeup: Wake-up from enable to ready, counted reset included, transistors with the sequencer | <= 60 us | 36.65 | 36.65 | 36.65 | 36.65 | 36.65 | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| wakeup_bias: Bias current at ready against its final value, transistors | <= 2 % | 0.004712 | 0.006887 | 0.00526 | 0.004606 | 0.003419 | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| agreement: Ones density over 256 cycles from reset, DC inputs of +-0.25 full scale: model against transistors | <= 0.02 | 0 | 0 | 0.007812 | 0 | 0 | model against transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| function_tt: Bitstream mean against DC input from reset, whole modulator on transistors, in full-scale units | <= 0.01 | 0.002344 (xdc=-0.6), 0.0007813 (xdc=-0.3), 0 (xdc=0), 0.0007813 (xdc=0.3), 0.002344 (xdc=0.6) |  |  |  |  | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| function: Bitstream mean against DC input from reset, whole modulator on transistors, every corner, in full-scale units | <= 0.02 | 0.003906 (xdc=-0.5), 0 (xdc=0.5) | 0.003906 (xdc=-0.5), 0 (xdc=0.5) | 0.003906 (xdc=-0.5), 0.003906 (xdc=0.5) | 0 (xdc=-0.5), 0.003906 (xdc=0.5) | 0.003906 (xdc=-0.5), 0.003906 (xdc=0.5) | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| ota1_pm: First OTA differential loop phase margin, worse of its sampling and integrating configurations | >= 60 deg | 76.35 | 76.35 | 76.35 | 76.35 | 76.35 | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| ota1_cm_pm: First OTA common-mode feedback loop phase margin, worst of its sampling, integrating and reset configurations | >= 45 deg | 76.35 | 76.35 | 76.35 | 76.35 | 76.35 | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| ota2_pm: Second OTA differential loop phase margin, worse of its sampling and integrating configurations | >= 60 deg | 76.35 | 76.35 | 76.35 | 76.35 | 76.35 | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| ota2_cm_pm: Second OTA common-mode feedback loop phase margin, worst of its sampling, integrating and reset configurations | >= 45 deg | 68.05 | 69.44 | 69.17 | 69.13 | 68.81 | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| bias_start: Bias start-up from a VDD ramp: time to within 2% of final current | <= 50 us | 8.009 | 9.541 | 8.462 | 8.555 | 8.276 | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
 | logic_bench: Self-checking bench of the wake-up sequencer against its reference model: failures | <= 0 | 0 |  |  |  |  | RTL, Icarus | met |
 | logic_reset: Reset test in Icarus: outputs unknown after reset | <= 0 | 0 |  |  |  |  | RTL, Icarus | met |
 | flow_setup: Sequencer after the stock OpenROAD flow: worst setup slack over slow and fast corners, 5% derate | >= 0 ns | 19.49 |  |  |  |  | routed layout of the sequencer (ORFS, sky130hd), OpenSTA | met |
 | flow_hold: Sequencer after the stock OpenROAD flow: worst hold slack over slow and fast corners, 5% derate | >= 0 ns | 0.1507 |  |  |  |  | routed layout of the sequencer (ORFS, sky130hd), OpenSTA | met |
 | flow_violations: Sequencer after the stock OpenROAD flow: routing violations | <= 0 | 0 |  |  |  |  | routed layout of the sequencer (ORFS, sky130hd), OpenSTA | met |
-| sndr_stretch: Stretch: SNDR at -6 dBFS, model with extracted parameters | >= 84 dB (stretch) | 88.3 | 88.7 | 88.16 | 88.57 | 87.8 | model; parameters from block simulations at the corner (integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top)) | not run |
-| ipd_stretch: Stretch: power-down current from VDD at 70 C | <= 50 nA (stretch) | 1.208 | 1.345 | 1.345 | 1.63 | 1.63 | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | not run |
-| switch_ron: Project budget (design review DR-5): input and DAC transmission-gate on-resistance over 0.3 to 1.5 V, every corner | <= 20 kohm | 4.33 | 12.22 | 8.223 | 2.598 | 2.792 | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| ota1_gain_swing: Project budget (design review DR-9): lowest incremental OTA1 gain over +-0.40 V single-ended around its actual output CM | >= 60 dB | 74.22 | 72.08 | 65.77 | 75.86 | 75.45 | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
-| pd_clk_stopped_high: Project row (second review, case 1): power-down current when CLK stops high before EN falls | <= 200 nA | 0.5154 | 0.3891 | 0.3891 | 0.9932 | 0.9932 | transistors: integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| sndr_stretch: Stretch: SNDR at -6 dBFS, model with extracted parameters | >= 84 dB (stretch) | 88.3 | 88.67 | 88.17 | 88.56 | 87.84 | model; parameters from block simulations at the corner (integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top)) | not run |
+| ipd_stretch: Stretch: power-down current from VDD at 70 C | <= 50 nA (stretch) | 0.9851 | 0.8815 | 0.8815 | 1.675 | 1.675 | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | not run |
+| switch_ron: Project budget (design review DR-5): input and DAC transmission-gate on-resistance over 0.3 to 1.5 V, every corner | <= 20 kohm | 4.33 | 12.22 | 8.223 | 2.598 | 2.792 | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| ota1_gain_swing: Project budget (design review DR-9): lowest incremental OTA1 gain over +-0.40 V single-ended around its actual output CM | >= 60 dB | 74.22 | 72.07 | 65.76 | 75.85 | 75.44 | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
+| pd_clk_stopped_high: Project row (second review, case 1): power-down current when CLK stops high before EN falls | <= 200 nA | 0.5172 | 0.4012 | 0.4012 | 1.013 | 1.013 | transistors: integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top) | met |
 | comp_offset: Project row (design review B-3): comparator offset magnitude of each mismatch sample, within the 3 sigma budget the model assumes (sigma <= 15 mV) | <= 45 mV | 0 to 4 (8 samples) | 0 to 6 (8 samples) |  |  |  | transistors: the comparator's schematic alone, signoff's mismatch samples | met |
 | ota1_gain (signoff/integ1.toml): project's own row: OTA1 DC gain on the extracted integ1, loaded as in the modulator | >= 60 dB | 76.47 | 75.38 | 76.08 | 76.82 | 77.27 | integ1, integ2 and the bias extracted (C) in its bench | met |
 | ota2_gain (signoff/integ2.toml): project's own row: OTA2 DC gain on the extracted integ2 in place, loaded by the drawn comparator (limit 60 dB as OTA1's) | >= 60 dB | 70.29 | 69.44 | 70.36 | 69.59 | 70.72 | integ2, the comparator and the bias extracted (C) in its bench | met |
 | bias_start (signoff/bias.toml): project's own row on the drawn bias: bias start-up from a VDD ramp, time to within 2% of final IB1 (the specification's bias_start limit), extracted bias | <= 50 us | 7.997 | 9.542 | 8.462 | 8.561 | 8.277 | the bias extracted (C) | met |
 | comp_decision (signoff/comp.toml): project's own row: decision time through the SR latch at 1 mV differential, worse of +1 and -1 mV, extracted comparator | <= 50 ns | 3.425 | 6.887 | 5.847 | 2.187 | 2.268 | the comparator extracted (C) | met |
+| clkgen_nonoverlap (signoff/clkgen.toml): project's own row: non-overlap of P1/P1B and P2/P2B, switch-aware, least over CLK duty 40, 50 and 60 %, extracted clock generator driving a drawn comparator (architecture, Drawn views; budget 10 to 60 ns) | >= 10 ns | 20.81 | 35.57 | 34.5 | 12.98 | 14.7 | the clock generator and the comparator extracted (C) in its bench | met |
 <!-- results:end -->
 
 ### Model parameters
@@ -170,25 +171,28 @@ The behavioural model (model/pulsdm_model.py) takes these from block simulations
 (benches/model_bench.py); OTA noise and kT/C are estimates (ngspice has no periodic noise analysis).
 
 <!-- model:begin -->
-Parameters printed by the model bench in the CI run of commit 6fdba81 on a clean clone (2026-12-24, 112.9 minutes) (block simulations at each corner; integ1, integ2, bias, comp extracted (C), clkgen schematic; wiring between leaves estimated (pulsdm_top)). Written by docs/tables.py from the bench's logs.
+Parameters printed by the model bench in the CI run of commit d7716ae on a clean clone (2026-12-25, 90.0 minutes) (block simulations at each corner; integ1, integ2, bias, comp extracted (C; couplings under 0.1 fF folded to VSS), clkgen schematic; wiring between leaves estimated (pulsdm_top)). Written by docs/tables.py from the bench's logs.
 
 | parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | OTA1 DC gain in its integrator (dB) | 76.47 | 75.39 | 76.08 | 76.82 | 77.27 |
 | OTA2 DC gain in its integrator (dB) | 70.14 | 69.33 | 70.16 | 69.58 | 70.6 |
 | integrator 1 swing, differential (V) | 0.9647 | 0.8953 | 0.7254 | 1.195 | 1.017 |
-| integrator 2 swing, differential (V) | 0.9189 | 0.8406 | 0.6503 | 1.156 | 0.9673 |
-| comparator offset, nominal devices (mV; 0 is below the fine ramp's 0.08 mV step) | 0 | 0.04 | 0 | 0 | -0.08 |
-| comparator hysteresis (mV; as offset) | 0 | -0.08 | 0 | 0 | 0 |
+| integrator 2 swing, differential (V) | 0.9189 | 0.8406 | 0.6503 | 1.156 | 0.9674 |
+| comparator offset, nominal devices (mV; 0 is below the fine ramp's 0.08 mV step) | 0.24 | 0.16 | 0.16 | 0.24 | 0.24 |
+| comparator hysteresis (mV; as offset) | 0 | 0 | 0 | 0 | 0 |
 | kT/C of Cs1, in band, input-referred (uV, estimate) | 8.047 | 7.105 | 8.113 | 8.02 | 9.159 |
-| OTA1 thermal noise in band (uV, estimate from .noise) | 7.724 | 6.857 | 7.9 | 7.468 | 8.65 |
+| OTA1 thermal noise in band (uV, estimate from .noise) | 7.724 | 6.857 | 7.9 | 7.468 | 8.651 |
 | OTA1 flicker noise in band (uV, estimate from .noise) | 11 | 11.23 | 11.24 | 10.45 | 10.74 |
-| supply coupling into integrator 1's input (V per V of ripple) | 0.0004788 | 0.000431 | 0.0004617 | 0.0005874 | 0.0004982 |
-| supply coupling into v1 (V per V of ripple) | 0.001219 | 0.001112 | 0.001064 | 0.00137 | 0.001435 |
+| supply coupling into integrator 1's input (V per V of ripple) | -3.123e-05 | 2.192e-05 | -7.074e-05 | -3.1e-06 | -7.719e-06 |
+| its standard error in the fit (V per V) | 1.906e-05 | 3.472e-05 | 2.128e-05 | 2.256e-05 | 2.14e-05 |
+| supply coupling into v1 (V per V of ripple) | 7.993e-06 | -4.424e-05 | 3.747e-05 | 4.288e-05 | 1.82e-05 |
+| its standard error in the fit (V per V) | 3.566e-05 | 6.498e-05 | 3.982e-05 | 4.223e-05 | 4.006e-05 |
+| x_eq's term in y: half the difference of the +Vref and -Vref cycles (mV) | 1.245 | 1.138 | 1.122 | 1.399 | 1.391 |
 | largest switch on-resistance, 0.3 to 1.5 V (kohm) | 4.33 | 12.22 | 8.223 | 2.598 | 2.792 |
 | largest switch settling error in a phase | 0 | 0 | 0 | 0 | 0 |
-| model SNDR at -6 dBFS with its noise sources off (dB) | 99.95 | 99.49 | 99.98 | 99.72 | 99.63 |
-| model SNDR at -6 dBFS (dB; row sndr) | 88.3 | 88.7 | 88.16 | 88.57 | 87.8 |
+| model SNDR at -6 dBFS with its noise sources off (dB) | 99.88 | 99.72 | 99.98 | 100.1 | 99.57 |
+| model SNDR at -6 dBFS (dB; row sndr) | 88.3 | 88.67 | 88.17 | 88.56 | 87.84 |
 <!-- model:end -->
 
 ## Curves

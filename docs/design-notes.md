@@ -627,7 +627,9 @@ sky130A) unless a line says otherwise, and name the run that gave them.
   the fourth look at the flips (ss_cold samples 2 and 3, ss_hot samples 4, 6 and 8), which psrr_post.py
   refuses (ss_hot sample 6's as a skipped phase). With the full extraction the CI run of 6fdba81 refused six
   (ss_cold 5, ss_hot 2, 4, 5, 6, 7); which samples flip moves with the trajectory, the number does not
-  (5 against 6 of 40). The accepted records read 62.6 to 97.7 dB (tt 66.4 to 86.9, ss_cold 67.6 to 79.7,
+  (5 against 6 of 40; the CI run of d7716ae, whose folded netlists hold the same capacitors as these scratch ones
+  but in another order (the scratch prototype wrote them after the devices), refused 6 others: ss_cold 1 and 3, ss_hot 2, 3, 6, 7).
+  The accepted records of the scratch runs read 62.6 to 97.7 dB (tt 66.4 to 86.9, ss_cold 67.6 to 79.7,
   ss_hot 71.2 to 97.7, ff_cold 63.2 to 85.0, ff_hot 62.6 to 81.7) against 61.3 to 95.8 dB full.
 - **What failed on the way.** The first CI run with it (commit 51d27de, stopped after 27 minutes) failed
   integ1.toml's planted fault: its build, `make layout`, now runs `signoff extract`, whose match refused the
@@ -925,3 +927,25 @@ CI (README).
 - Not done: the cause of the refused records (above, "third look"); the integ1 NMOS sinks' common centroid
   (given up for the mirror twins, "Integrator 1's twins"); the CI budget (112.9 against 75 minutes, and within
   about 7 minutes of CI's cut on this machine).
+
+## Review of this change before the stop (2026-12-25, after the CI run of d7716ae)
+
+- CI of commit d7716ae on a clean clone: exit 0 after 90.0 minutes (112.9 for 6fdba81 on the same machine the
+  day before); pulsdm.toml SIGNOFF OPEN (23 of 24 rows met, integ1_psrr pending for six refused records,
+  faults 3 of 3 caught in 214 s against 478 s), integ1, integ2, bias, comp and clkgen configurations SIGNOFF
+  PASS; pytest 117 passed, 2 xfailed. pulsdm.toml's rows took 5,156 s against 6,282 s: dc_track's 15 runs
+  13,014 s of run time against 18,201 s and agreement's five commands 4,266 s against about 6,900 s (less
+  over-subscription beside them: the agreement commands no longer run the supply deck), integ1_psrr's 40 runs
+  19,813 s against 19,574 s. Machines and days differ by more than the 7 % the folded couplings cut side by
+  side, so these totals do not measure it; the side-by-side figure stands.
+- The first CI run of this change (commit 51d27de) was stopped after 27 minutes, when integ1.toml's planted
+  fault failed to build (design notes, "Cost of a clock cycle, fourth look"); it was mended in d7716ae.
+- clkgen_check at tt on the schematic after its PWL mend (`signoff sim signoff/pulsdm.toml clkgen_check
+  --corner tt`, 2026-12-25): non-overlap 22.48 to 22.63 ns, lag 20.23 ns, skew 2.31 ns, slowest edge 5.02 ns,
+  idd 1.01 uA; with CLK now stopped high, PD leaves the phase lines within 3.3e-6 mV of their rails and
+  draws 0.262 nA (stopped low: 0.258 nA).
+- Read again: the pending list (clkgen_drawn became clkgen_in_core; integ1_psrr, ci_budget and cycle_cost from
+  this run), the review rows touched (DR-1, L-2, B-5), the README and datasheet tables written by
+  docs/tables.py from this run. The commits after d7716ae change documentation and pending text only.
+- Not done: the cause of the solver's flips (fourth look); the clock generator extracted in the whole-core
+  benches (clkgen_in_core); the macro (issue 13); CI within 75 minutes.

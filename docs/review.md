@@ -8,7 +8,7 @@ README's results table with the run that made them.
 
 | finding | what it asks | test or run | state |
 |---|---|---|---|
-| DR-1 supply rejection measured offset times finite gain | closed-loop x_eq method | benches/integ1_psrr.sp with benches/psrr_post.py (row integ1_psrr, 8 mismatch samples a corner, extracted integ1) | open as a run: with every drawn leaf extracted, the CI run of commit 6fdba81 accepted 34 of 40 records, 61.3 to 95.8 dB against 55, and refused six for the solver's latch flips (signoff/pending pulsdm:spec:integ1_psrr; design notes, "Latch flips in the solver", third and fourth looks); all 40 read 71.2 to 96.8 dB in the CI run of 7c1b888 (integ1 alone extracted), 73.7 to 91.2 dB in that of 9fe37ee and 66.9 to 75.6 dB in that of 29e3f1b |
+| DR-1 supply rejection measured offset times finite gain | closed-loop x_eq method | benches/integ1_psrr.sp with benches/psrr_post.py (row integ1_psrr, 8 mismatch samples a corner, extracted integ1) | open as a run: with every drawn leaf extracted, the CI runs of commits 6fdba81 and d7716ae (folded couplings) each accepted 34 of 40 records, 61.3 to 95.8 and 62.6 to 86.8 dB against 55, and refused six for the solver's latch flips (signoff/pending pulsdm:spec:integ1_psrr; design notes, "Latch flips in the solver", third and fourth looks); all 40 read 71.2 to 96.8 dB in the CI run of 7c1b888 (integ1 alone extracted), 73.7 to 91.2 dB in that of 9fe37ee and 66.9 to 75.6 dB in that of 29e3f1b |
 | DR-2 no loop can be broken inside a flat integrator | margins from the ports | benches/ota1_loop.sp, benches/ota2_loop.sp: steps and closed-loop responses from the ports, labelled estimates | met: every configuration at all five corners (ota1_loop, ota2_loop, CI run of commit 4d682e9, integ1 extracted, the rest schematic); figures are estimates, 76.3 deg a floor of the method |
 | DR-3 stability shown only in the integrating phase | worst of phase 1, phase 2 (and reset for CM) | the loop benches print one figure a configuration and the worst as the row's figure | met: pm_p1/pm_p2 and cm_pm_p1/p2/rst printed, worst taken (same runs) |
 | DR-4 reset across Ci turned the input pair off | reset ties summing nodes to VCMI, shorts OUTP to OUTN | integrators' reset switches; summing-node CM after release (run named in the README) | met: wakeup prints sum_cm_error_mv, integrator 1 summing-node CM against VCMI at the end of the first phase 1 after release: 0.47 to 1.56 mV at the five corners (wakeup, CI run of commit 4d682e9, integ1 extracted) |
@@ -19,7 +19,7 @@ README's results table with the run that made them.
 | DR-9 swing budget ignored the CM allowance | gain >= 60 dB over +-0.40 V around the actual CM | benches/ota1_gain.sp prints gain_swing_db beside dc_gain_db | met: gain_swing_db 64.2 (ss_hot) to 75.7 dB over the five corners (ota1_gain, CI run of commit 4d682e9, integ1 extracted; project row ota1_gain_swing) |
 | R2-1 power-down with CLK already stopped high left the comparator strobed | PD overrides the latched clock enable; bench stops CLK high before EN falls | pulsdm_clkgen (PD clears the enable latch asynchronously, CLKC low); benches/powerdown.sp case A (project row pd_clk_stopped_high) | met: ipd_stop_high_na 0.41 to 1.04 nA at 70 C over the five corners (powerdown case A, CI run of commit 7c1b888, integ1 extracted, the lean clock generator; 0.43 to 1.18 nA in that of 4d682e9) |
 | L-1 whole-core figures measured the simulator | reltol 1e-4 or tighter on every deck with a floating node, shown converged against 1e-5 | signoff/pulsdm.toml [spice] options = "reltol=1e-4" for every deck; scratch runs D (1e-4) and E (1e-5) of the dc_track deck and the integ1_psrr deck at both tolerances (design notes, "Converged tolerance") | met: kick on v1 across phase 1 at most 2.2 uV (bound 10 uV), x_eq mean 0.006 mV apart (bound 0.05 mV), spread 6 % apart (bound 10 %) (scratch runs D and E at tt, schematic) |
-| L-2 integ1_psrr read near 0 dB under mismatch | converged tolerance; instants from the phases with 50 ns margin; x_eq arithmetic in a post script with tests | benches/integ1_psrr.sp (instants 100 to 110 ns before each P1 fall), benches/psrr_post.py, tests/test_psrr_post.py (20 cases) | met for the records that run through: no accepted record reads under 55 dB (61.3 dB lowest in the CI run of commit 6fdba81); the solver's flips of the comparator latch are refused by the post script, not hidden: six of 40 in that run, reproduced outside signoff and traced to one short step after a refused long one in phase 2 (design notes, "Latch flips in the solver", fourth look); the row is pending for them |
+| L-2 integ1_psrr read near 0 dB under mismatch | converged tolerance; instants from the phases with 50 ns margin; x_eq arithmetic in a post script with tests | benches/integ1_psrr.sp (instants 100 to 110 ns before each P1 fall), benches/psrr_post.py, tests/test_psrr_post.py (20 cases) | met for the records that run through: no accepted record reads under 55 dB (61.3 and 62.6 dB lowest in the CI runs of commits 6fdba81 and d7716ae); the solver's flips of the comparator latch are refused by the post script, not hidden: six of 40 in each run, reproduced outside signoff and traced to one short step after a refused long one in phase 2 (design notes, "Latch flips in the solver", fourth look); the row is pending for them |
 | L-3 leaf schematics written by a program | .sch files are the sources, drawn by hand, each redraw proven equal by netgen | xschem/gen removed; all five leaves drawn by hand (pulsdm_comp, pulsdm_bias, pulsdm_integ1, then pulsdm_integ2 and pulsdm_clkgen), each netlist proven equal to the previous one by netgen ("Circuits match uniquely") and by sorted netlist lines; each picture rendered and looked at (design notes, "Schematics drawn by hand") | met |
 | L-4 CI would not fit at the right tolerance | whole CI within 90 minutes, a cycle at most 1.4 s with eight runs on eight cores | delayed phases rise with their phase in pulsdm_clkgen, klu, chgtol 1e-13, psrr record 8 cycles after READY, decks stop 3 to 4 us after their last measure (design notes, "Cost of a clock cycle", "Device bypass") | missed: 113.6 minutes for the CI run of 520e87a, 113.1 for that of 9fe37ee (which CI's own machine cut at 120 minutes), 82.9 for that of 7c1b888 with the lean clock generator (this session's machine); now judged by B-5's 75-minute budget; open |
 | L-5 model fault could not move sndr once integ1 is extracted | one patch to schematic and layout script alike | tests/faults/ota1_min_input_pair.patch, built with `make netlist layout` ([[fault]] ota1_min_input_pair, fails spec:sndr); the patched layout matches its patched schematic in lvs | met: caught in the CI run of commit 520e87a; scratch copy: sndr 73.99 dB at tt and 73.84 dB at ss_cold against 78 (OTA1 flicker in band 86 to 88 uV against 11) |
