@@ -43,8 +43,10 @@ groups, nets that switch against each other kept off neighbouring tracks). Each 
 (signoff/integ1.toml, integ2.toml, bias.toml, comp.toml, clkgen.toml: drc, lvs, extraction, one row of its own). Every
 bench of signoff/pulsdm.toml simulates the four drawn leaves extracted (capacitance only; the couplings under
 0.1 fF between two signal nets folded into each net's capacitance to VSS by layout/fold_couplings.py, which
-`make layout` runs on signoff's extraction: 7 % off a whole-core cycle, shown converged and with the same count
-of solver flips over the 40 psrr records; design notes, "Cost of a clock cycle, fourth look"); the clock
+`make layout` runs on signoff's extraction: 7 % off a whole-core cycle in a 24-cycle dc_track at tt, two
+full and two folded side by side, 2026-12-25; within L-1's bounds of a reltol 1e-5 run at tt nominal; 5 of 40
+psrr records refused in scratch runs with it, 6 in the CI runs of 6fdba81 (full) and d7716ae (folded); design
+notes, "Cost of a clock cycle, fourth look"); the clock
 generator is still its schematic there (signoff/pending, clkgen_in_core: CI's time). Integrator 1's halves are drawn as mirror twins: each net and its
 twin match within 1 % or 0.5 fF on the extracted block (layout/integ1_twins.py, tests/test_integ1_twins.py),
 where 81 pairs did not before; integ1_psrr at tt on nominal devices went from 82.79 dB to 91.63 dB

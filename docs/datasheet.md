@@ -54,9 +54,11 @@ bottom-plate (delayed left-plate phases).
 
 ![Integrator 1 as drawn (docs/integ1_layout.png, `make layout-png`)](integ1_layout.png)
 
-Drawn leaves (each by its own Magic Tcl script; areas from signoff's lvs of each configuration): integrator 1
+Drawn leaves (each by its own Magic Tcl script; areas from signoff's lvs of each configuration in the CI run of
+commit d7716ae): integrator 1
 46,664 um2 (its halves mirror twins), integrator 2 16,022 um2, bias 17,902 um2, comparator 1,059 um2, clock
-generator 3,742 um2 (non-overlap 12.98 ns at ff_cold to 39.49 ns at ss_cold, extracted; signoff/clkgen.toml).
+generator 3,742 um2 (non-overlap at least 12.98 ns, ff_cold, and at most 39.49 ns, ss_cold, on the extracted
+clock generator in signoff/clkgen.toml, CI run of commit d7716ae).
 
 ![Integrator 2 as drawn (docs/integ2_layout.png)](integ2_layout.png)
 ![Bias as drawn (docs/bias_layout.png)](bias_layout.png)

@@ -949,3 +949,13 @@ CI (README).
   docs/tables.py from this run. The commits after d7716ae change documentation and pending text only.
 - Not done: the cause of the solver's flips (fourth look); the clock generator extracted in the whole-core
   benches (clkgen_in_core); the macro (issue 13); CI within 75 minutes.
+- Second reading as a design reviewer (diff against 034c825): every figure added to the README and the
+  datasheet now names its run and says extracted, schematic or model (the folded couplings' 7 % names its
+  side-by-side scratch runs; the clock generator's area and non-overlap the CI run of d7716ae). No schematic
+  changed; the clock generator's layout takes its sizes from its schematic, checked by lvs. Its configuration
+  carries no planted fault, as integ2's and the comparator's do not; integ1's layout slip is layout-only by
+  nature and now builds with `make gds`. benches/clkgen_nonoverlap.sp repeats the 40/50/60 % part of
+  benches/clkgen_check.sp line for line (decks hold no include of a .control block); both are kept, the
+  design bench whole and the row's bench lean. Both run at reltol 1e-4 (their own .options and clkgen.toml's
+  [spice] options); no script writes a schematic (fold_couplings.py writes a netlist under build/). CI within
+  the issue's 75 minutes is not met: 90.0 minutes (signoff/pending ci_budget).

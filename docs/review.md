@@ -21,13 +21,13 @@ README's results table with the run that made them.
 | L-1 whole-core figures measured the simulator | reltol 1e-4 or tighter on every deck with a floating node, shown converged against 1e-5 | signoff/pulsdm.toml [spice] options = "reltol=1e-4" for every deck; scratch runs D (1e-4) and E (1e-5) of the dc_track deck and the integ1_psrr deck at both tolerances (design notes, "Converged tolerance") | met: kick on v1 across phase 1 at most 2.2 uV (bound 10 uV), x_eq mean 0.006 mV apart (bound 0.05 mV), spread 6 % apart (bound 10 %) (scratch runs D and E at tt, schematic) |
 | L-2 integ1_psrr read near 0 dB under mismatch | converged tolerance; instants from the phases with 50 ns margin; x_eq arithmetic in a post script with tests | benches/integ1_psrr.sp (instants 100 to 110 ns before each P1 fall), benches/psrr_post.py, tests/test_psrr_post.py (20 cases) | met for the records that run through: no accepted record reads under 55 dB (61.3 and 62.6 dB lowest in the CI runs of commits 6fdba81 and d7716ae); the solver's flips of the comparator latch are refused by the post script, not hidden: six of 40 in each run, reproduced outside signoff and traced to one short step after a refused long one in phase 2 (design notes, "Latch flips in the solver", fourth look); the row is pending for them |
 | L-3 leaf schematics written by a program | .sch files are the sources, drawn by hand, each redraw proven equal by netgen | xschem/gen removed; all five leaves drawn by hand (pulsdm_comp, pulsdm_bias, pulsdm_integ1, then pulsdm_integ2 and pulsdm_clkgen), each netlist proven equal to the previous one by netgen ("Circuits match uniquely") and by sorted netlist lines; each picture rendered and looked at (design notes, "Schematics drawn by hand") | met |
-| L-4 CI would not fit at the right tolerance | whole CI within 90 minutes, a cycle at most 1.4 s with eight runs on eight cores | delayed phases rise with their phase in pulsdm_clkgen, klu, chgtol 1e-13, psrr record 8 cycles after READY, decks stop 3 to 4 us after their last measure (design notes, "Cost of a clock cycle", "Device bypass") | missed: 113.6 minutes for the CI run of 520e87a, 113.1 for that of 9fe37ee (which CI's own machine cut at 120 minutes), 82.9 for that of 7c1b888 with the lean clock generator (this session's machine); now judged by B-5's 75-minute budget; open |
+| L-4 CI would not fit at the right tolerance | whole CI within 90 minutes, a cycle at most 1.4 s with eight runs on eight cores | delayed phases rise with their phase in pulsdm_clkgen, klu, chgtol 1e-13, psrr record 8 cycles after READY, decks stop 3 to 4 us after their last measure (design notes, "Cost of a clock cycle", "Device bypass") | missed: 113.6 minutes for the CI run of 520e87a, 113.1 for that of 9fe37ee (which CI's own machine cut at 120 minutes), 82.9 for that of 7c1b888 with the lean clock generator (this session's machine), 112.9 for 6fdba81 and 90.0 for d7716ae (folded couplings) on this session's machine; now judged by B-5's 75-minute budget; open |
 | L-5 model fault could not move sndr once integ1 is extracted | one patch to schematic and layout script alike | tests/faults/ota1_min_input_pair.patch, built with `make netlist layout` ([[fault]] ota1_min_input_pair, fails spec:sndr); the patched layout matches its patched schematic in lvs | met: caught in the CI run of commit 520e87a; scratch copy: sndr 73.99 dB at tt and 73.84 dB at ss_cold against 78 (OTA1 flicker in band 86 to 88 uV against 11) |
 | L-6 convergence proof looser than the rejection limit | \|X_eq(1 kHz)\| at 1e-4 within 3.5 uV of 1e-5 | the integ1_psrr deck at tt at 1e-4 and at 1e-5 (design notes, "Converged tolerance") | met: 0.499 against 0.085 uV, 0.41 uV apart (tt, nominal, schematic) |
 | L-7 extracted integ1 would hide probed inner nets | layout labels every probed net; a test checks it | layout/pulsdm_integ1.tcl labels every port and SP, SN, LP, LN, RP, RN on metal2 in the top cell; tests/test_layout_labels.py fails on any missing name or a missing layout; the extracted netlist carries those nets (design notes, "Integrator 1 drawn"); for integ2, the bias and the comparator, tests/test_drawn_labels.py reads every bench (benches/model/ too) for each drawn leaf's probed nets and checks its port labels and their order, and fails on a device probe into a leaf that pulsdm.toml simulates extracted; since the four drawn leaves are extracted in pulsdm.toml, benches/wakeup.sp reads the bias core's current as V(VR), a net the bias script labels, in place of its former device probe (xbias.xmpo1) | met |
 | L-8 SNDR estimate test is expected to miss | listed miss with both figures | tests/test_sndr.py (xfail, figures printed in pytest's summary), signoff/pending sndr_estimate_test | open, as planned: 97.92 against 105.28 dB (OSR 256), 83.13 against 90.23 dB (OSR 128); see DR-6 |
 | B-1 the wire-load table would count the leaves twice, lose where each wire couples, and fail lvs | pulsdm_top without capacitors; the top's own extracted wiring as a generated netlist, each capacitor between its two nets; a test against a fresh extraction | none yet: it needs the drawn macro (next issue; signoff/pending macro) | open |
-| B-2 planted faults stop being caught once their blocks are drawn | a fault in a drawn block patches its schematic and its script alike; patches rebased after each redraw | tests/faults/bias_startup_gate.patch edits xschem/pulsdm_bias.sch and layout/pulsdm_bias.tcl (build "make netlist layout", in pulsdm.toml and in signoff/bias.toml, where the bias is extracted); the two integ1 patches rebased on the redrawn integ1 script and the shared devices.tcl (patched GDS checked equal before and after the move), and again on the mirror-twin redraw (ota1_min_input_pair's patched copy builds and matches in lvs; a fault-only run of pulsdm.toml on 2026-12-24 caught all three: sndr 73.8 to 74.4 dB, bias_start with no start, logic_bench) | met: every fault caught in the CI runs of commits 9fe37ee and 7c1b888 (bias start-up gate by bias_start in pulsdm.toml and in bias.toml on the drawn bias, OTA1 minimum pair by sndr at 73.8 to 74.4 dB, early count by logic_bench, integ1's slip by lvs) |
+| B-2 planted faults stop being caught once their blocks are drawn | a fault in a drawn block patches its schematic and its script alike; patches rebased after each redraw | tests/faults/bias_startup_gate.patch edits xschem/pulsdm_bias.sch and layout/pulsdm_bias.tcl (build "make netlist layout", in pulsdm.toml and in signoff/bias.toml, where the bias is extracted); the two integ1 patches rebased on the redrawn integ1 script and the shared devices.tcl (patched GDS checked equal before and after the move), and again on the mirror-twin redraw (ota1_min_input_pair's patched copy builds and matches in lvs; a fault-only run of pulsdm.toml on 2026-12-24 caught all three: sndr 73.8 to 74.4 dB, bias_start with no start, logic_bench); since `make layout` also extracts each leaf through signoff's match (folded couplings), integ1's layout-only slip builds with `make gds` | met: every fault caught in the CI runs of commits 9fe37ee and 7c1b888, and again in that of d7716ae (sndr 73.8 to 74.4 dB, integ1's slip by lvs) (bias start-up gate by bias_start in pulsdm.toml and in bias.toml on the drawn bias, OTA1 minimum pair by sndr at 73.8 to 74.4 dB, early count by logic_bench, integ1's slip by lvs) |
 | B-3 two new rows could not be met as worded | the comparator drawn in the same step; the model states the 3 sigma comparator offset beside the nominal and prints the worse SNDR; a sample row shows the comparator's sigma | layout/pulsdm_comp.tcl and signoff/comp.toml (row comp_decision); benches/model_bench.py runs the model at the nominal offset and at +-45 mV and prints sndr_db as the worst; benches/comp_offset.sp, row comp_offset (8 samples at tt and ss_cold, at most 45 mV) in pulsdm.toml; signoff/integ2.toml's row reads the drawn comparator | met in the CI runs of commits 9fe37ee and 7c1b888 (the same figures): comp_offset at most 8 mV (tt) and 6 mV (ss_cold) over 8 samples each, comp_decision 2.2 to 6.9 ns, ota2_gain 69.4 to 70.7 dB, sndr 87.88 to 88.71 dB as the worst of nominal and +-45 mV; since commit f255fee the comparator is extracted in pulsdm.toml's whole-core benches too |
 | B-4 the drawn macro would have been the analog core only | pulsdm_macro with the sequencer's post-flow netlist; its lvs, LEF and row | none yet (next issue; signoff/pending macro) | open |
 | B-5 the run-time arithmetic did not give the budget | a cycle at most half of the main of 520e87a, side by side in batches of eight; CI within 75 minutes | where the time goes, by block and by edge, five attempts and the drawn leaves' cost in the design notes ("Cost of a clock cycle, second look", "third look", "fourth look"); the lean clock generator adopted (114 to 90 transistors), and the leaves' couplings under 0.1 fF folded to VSS (0.93 a cycle, converged, the same flip count over the 40 psrr records), with clkgen_check at the five corners, `make crossings` (docs/corners.md) and its convergence against reltol 1e-5 (L-1 bounds met); CI's wall time | missed: best figure 0.77 of that main in CPU time (0.85 in wall time) in a batch of eight, about 0.85 with the four leaves extracted, about 0.79 with their small couplings folded; CI of commit 6fdba81, every drawn leaf extracted in every bench, took 112.9 minutes on a clean clone (82.9 for 7c1b888, integ1 alone extracted); signoff/pending cycle_cost, ci_budget |
