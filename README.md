@@ -126,6 +126,9 @@ Figures of the CI run of commit d7716ae on a clean clone (2026-12-25, 90.0 minut
 | clkgen_nonoverlap (signoff/clkgen.toml): project's own row: non-overlap of P1/P1B and P2/P2B, switch-aware, least over CLK duty 40, 50 and 60 %, extracted clock generator driving a drawn comparator (architecture, Drawn views; budget 10 to 60 ns) | >= 10 ns | 20.81 | 35.57 | 34.5 | 12.98 | 14.7 | the clock generator and the comparator extracted (C) in its bench | met |
 <!-- results:end -->
 
+The ipd figures simulate the clock generator's schematic. With CLK running, the drawn clock generator draws
+several times more in power-down, because its CLK input stage still switches at every CLK edge.
+
 The phase-margin figures are estimates taken from the ports (design review DR-2); the method cannot resolve a
 margin above about 76 deg, so 76.35 is its floor, not a measurement. OTA noise in the model is an estimate
 from .noise (ngspice has no periodic noise analysis). The convergence of the decks at reltol 1e-4 against

@@ -114,7 +114,9 @@ Active supply current and the figures of every row are in the results table belo
 
 **Power-down.** RST_N low or EN low puts the macro into power-down at once, with or without a running clock:
 the bias is off and its start-up disarmed, the clock is gated at the CLK input gate, the phases are held, the
-integrators are held in reset, and READY falls. Every gate input then sits at a rail.
+integrators are held in reset, and READY falls. Every gate input then sits at a rail. The ipd figures
+simulate the clock generator's schematic. With CLK running, the drawn clock generator draws several times more
+in power-down, because its CLK input stage still switches at every CLK edge.
 
 **Wake-up.** When both RST_N and EN are high, their release passes a two-flop synchroniser on CLK; the bias and
 the clock gate are enabled, and the integrators are held in reset for N = 8 counted CLK cycles (the summing
@@ -167,6 +169,9 @@ Figures of the CI run of commit d7716ae on a clean clone (2026-12-25, 90.0 minut
 | clkgen_nonoverlap (signoff/clkgen.toml): project's own row: non-overlap of P1/P1B and P2/P2B, switch-aware, least over CLK duty 40, 50 and 60 %, extracted clock generator driving a drawn comparator (architecture, Drawn views; budget 10 to 60 ns) | >= 10 ns | 20.81 | 35.57 | 34.5 | 12.98 | 14.7 | the clock generator and the comparator extracted (C) in its bench | met |
 <!-- results:end -->
 
+The ipd figures simulate the clock generator's schematic. With CLK running, the drawn clock generator draws
+several times more in power-down, because its CLK input stage still switches at every CLK edge.
+
 ### Model parameters
 
 The behavioural model (model/pulsdm_model.py) takes these from block simulations at each corner
@@ -218,7 +223,7 @@ core's current (RB's, read as V(VR)) in percent of its final value.
 - Noise of the clocked circuit is an estimate: ngspice has no periodic noise analysis, and its devices are
   silent in a transient. The model takes each OTA's noise from .noise in its integrator's configuration and
   the sampling capacitors' kT/C, and says so.
-- Integrator 1 is drawn and extracted in every bench; integrator 2, the bias and the comparator are drawn and
-  extracted only in their own configurations; the clock generator and the macro are not drawn; the wiring
-  between blocks is an estimate.
+- Integrators 1 and 2, the bias and the comparator are extracted in every whole-modulator bench. The clock
+  generator is drawn and judged extracted in its own configuration, but the whole-modulator benches simulate
+  its schematic. The macro is not drawn, and the wiring between blocks is an estimate.
 - Open items are listed in signoff/pending.

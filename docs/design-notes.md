@@ -959,3 +959,57 @@ CI (README).
   design bench whole and the row's bench lean. Both run at reltol 1e-4 (their own .options and clkgen.toml's
   [spice] options); no script writes a schematic (fold_couplings.py writes a netlist under build/). CI within
   the issue's 75 minutes is not met: 90.0 minutes (signoff/pending ci_budget).
+
+## CI's time-out on a slower machine (2026-12-25, CI run of fc96bf2)
+
+- What failed: `.ci/run` on a clean clone of fc96bf2 (documents only; the circuit of d7716ae) exited 2 after
+  264 minutes. signoff's time-out (60 minutes at its default patience of 3) stopped the dc_track run at tt
+  xdc=0, so the rows idd_active and function_tt had no value and pulsdm.toml ended SIGNOFF FAIL.
+- Cause: the machine. Its integ1_psrr runs took 1,328 to 1,798 s each, against 361 to 602 s on the machine
+  that ran d7716ae in 90.0 minutes; every other row was met as in that run, integ1_psrr refused the same six
+  records, all planted faults were caught and every leaf configuration ended SIGNOFF PASS.
+- Fix: none yet. No time-out was raised and no row was moved to the pending list for it; the lever is the
+  cost of a whole-core cycle (signoff/pending cycle_cost and ci_budget).
+- Review of this change (diff against e82be22): the README and the datasheet gained the power-down sentence
+  and the datasheet's corrected limits bullet that the issue asked for, outside the generated tables. Its
+  "several times more" rests on a whole-macro run reported with the issue, not on a project bench; that
+  measurement waits on the clock generator extracted in the whole-core benches (signoff/pending
+  clkgen_in_core). No device, schematic, layout, bench or review row changed.
+- The landing of commit 525f97a (the same circuit) did not finish within CI's own 7,200 s; the landing of
+  e82be22 (the same circuit) had passed on CI's machine in 4,600 s. This session's machine on 2026-12-26:
+  the 24-cycle dc_track deck of "Cost of a clock cycle, fourth look" (tt, xdc 0.3, ncount 24, a copy of the
+  run folder of the CI run of fc96bf2, run with signoff's start-up file, /work/exp/cal, not kept) took
+  149.7 s of CPU alone, against 87.9 to 89.9 s folded, with two other runs beside it, on the machine of that
+  look: about 1.7 times slower, before any load.
+- The CI run of commit d96306b (pending text and these notes only; the circuit of d7716ae) on a clean clone
+  of this machine, 2026-12-26: exit 2 after 257.6 minutes, the same failure. Its integ1_psrr runs took 1,042
+  to 1,613 s each (the machine's figure), pulsdm.toml's rows 14,982 s and its faults 432 s. signoff's 60-minute
+  time-out stopped the dc_track runs at tt xdc=0 and xdc=-0.3, both started while the agreement bench's ten
+  transients ran (13 to 15 ngspice processes on 8 vCPUs), so idd_active and function_tt gave no value there.
+  The rest matched the run of d7716ae: integ1_psrr refused the same six records (ss_cold samples 1 and 3,
+  ss_hot samples 2, 3, 6 and 7) and its other 34 read 62.6 to 86.8 dB (integ1, integ2, bias and comparator
+  extracted, clock generator schematic); all three planted faults were caught;
+  integ1, integ2, bias, comp and clkgen ended SIGNOFF PASS; pytest 117 passed, 2 xfailed. Nothing was
+  changed for it: a longer time-out would not bring such a machine under CI's 120 minutes, which the
+  integ1_psrr batches alone exceed there.
+- Review before the stop (2026-12-26, diff against d96306b, the design review's findings C-1 to C-9 read):
+  docs/review.md gained their rows; signoff/pending gained the parts they ask that are not built
+  (latch_flip_count: no whole-core deck prints latch_flips or withholds a figure on a flip, and no maximum
+  step below 1 us is set; model_slew; leaf_faults: integ2, the comparator and the clock generator have no
+  planted fault) and lost its issue numbers. CI within 100 minutes was not reached on this machine.
+- The CI run of commit 8eb4a30 (the review rows, pending text and these notes only; the circuit of d7716ae) on
+  a clean clone, 2026-12-26: exit 0 after 244.7 minutes, over the 100 that a stop asks. The machine: integ1_psrr
+  runs 1,200 to 2,083 s each; pulsdm.toml's rows 14,189 s, its faults 430 s. signoff's 60-minute time-out was
+  not reached this time (the dc_track runs at tt xdc=0 and -0.3 took about 43 and 40 minutes). pulsdm.toml
+  ended SIGNOFF OPEN on its pending integ1_psrr row alone: the same six records refused, the other 34 at 62.6
+  to 86.8 dB as in the run of d7716ae (integ1, integ2, bias and comparator extracted, clock generator
+  schematic); 3 of 3 planted faults caught; integ1, integ2, bias, comp and clkgen SIGNOFF PASS; pytest 117
+  passed, 2 xfailed. The speed of the machine, not the change, sets the time; the lever stays the cycle.
+- The landing of commit 42eb991 (pending text and these notes only; the circuit of d7716ae) was cut at CI's
+  7,200 s on CI's own machine. Its CI run on a clean clone of this machine, 2026-12-26: exit 0 after 238.4
+  minutes. integ1_psrr runs 1,028 to 1,685 s each (ss_hot sample 2: 1,028 s in its batch of eight);
+  pulsdm.toml's rows 13,792 s, its faults 473 s; the dc_track run at tt xdc=0 took 3,409 s, 191 s inside
+  signoff's 60-minute time-out. pulsdm.toml ended SIGNOFF OPEN on its pending integ1_psrr row alone: the same
+  six records refused, the other 34 at 62.6 to 86.8 dB (integ1, integ2, bias and comparator extracted, clock
+  generator schematic); 3 of 3 planted faults caught; integ1, integ2, bias, comp and clkgen SIGNOFF PASS;
+  pytest 117 passed, 2 xfailed. Nothing was changed for it; the lever stays the cycle (cycle_cost).

@@ -2,7 +2,7 @@
 
 One line for each finding of the design review of the plan (DR-1 to DR-9, held before any circuit
 existed), of the second review of the plan (cases numbered R2-n), of the review of the first whole
-circuit (L-1 to L-8), and of the review of the drawn-macro plan (B-1 to B-5), with the test or run that
+circuit (L-1 to L-8), of the review of the drawn-macro plan (B-1 to B-5), and of the review of the extracted leaves (C-1 to C-9), with the test or run that
 answers it and its state. "Met" means the named run shows it at the corners named; figures are in the
 README's results table with the run that made them.
 
@@ -31,3 +31,12 @@ README's results table with the run that made them.
 | B-3 two new rows could not be met as worded | the comparator drawn in the same step; the model states the 3 sigma comparator offset beside the nominal and prints the worse SNDR; a sample row shows the comparator's sigma | layout/pulsdm_comp.tcl and signoff/comp.toml (row comp_decision); benches/model_bench.py runs the model at the nominal offset and at +-45 mV and prints sndr_db as the worst; benches/comp_offset.sp, row comp_offset (8 samples at tt and ss_cold, at most 45 mV) in pulsdm.toml; signoff/integ2.toml's row reads the drawn comparator | met in the CI runs of commits 9fe37ee and 7c1b888 (the same figures): comp_offset at most 8 mV (tt) and 6 mV (ss_cold) over 8 samples each, comp_decision 2.2 to 6.9 ns, ota2_gain 69.4 to 70.7 dB, sndr 87.88 to 88.71 dB as the worst of nominal and +-45 mV; since commit f255fee the comparator is extracted in pulsdm.toml's whole-core benches too |
 | B-4 the drawn macro would have been the analog core only | pulsdm_macro with the sequencer's post-flow netlist; its lvs, LEF and row | none yet (next issue; signoff/pending macro) | open |
 | B-5 the run-time arithmetic did not give the budget | a cycle at most half of the main of 520e87a, side by side in batches of eight; CI within 75 minutes | where the time goes, by block and by edge, five attempts and the drawn leaves' cost in the design notes ("Cost of a clock cycle, second look", "third look", "fourth look"); the lean clock generator adopted (114 to 90 transistors), and the leaves' couplings under 0.1 fF folded to VSS (0.93 a cycle, converged, the same flip count over the 40 psrr records), with clkgen_check at the five corners, `make crossings` (docs/corners.md) and its convergence against reltol 1e-5 (L-1 bounds met); CI's wall time | missed: best figure 0.77 of that main in CPU time (0.85 in wall time) in a batch of eight, about 0.85 with the four leaves extracted, about 0.79 with their small couplings folded; CI of commit 6fdba81, every drawn leaf extracted in every bench, took 112.9 minutes on a clean clone (82.9 for 7c1b888, integ1 alone extracted); signoff/pending cycle_cost, ci_budget |
+| C-1 the supply-rejection row unmet as a run since the leaves were extracted | a maximum step in every whole-core deck, chosen by a count over the 40 records and shown converged | benches/integ1_psrr.sp with benches/psrr_post.py; the CI runs of fc96bf2 and d96306b on clean clones (extracted leaves, clock generator schematic) refused the same six records as that of d7716ae, their other 34 at 62.6 to 86.8 dB | open: no maximum step below 1 us is set yet (signoff/pending pulsdm:spec:integ1_psrr, latch_flip_count) |
+| C-2 a flip elsewhere changes a figure without a word | every whole-core deck prints latch_flips and gives no figure on one | none yet | open, not built (signoff/pending latch_flip_count) |
+| C-3 the budget cannot take the maximum step and the clock generator's extraction | a 100-minute ceiling on the machine that runs CI, named by its psrr run time; the 75-minute target listed | CI runs on clean clones: d7716ae 90.0 minutes (integ1_psrr runs 361 to 602 s); fc96bf2 264 minutes and d96306b 257.6 minutes (runs 1,042 to 1,798 s), both failed by signoff's 60-minute time-out on dc_track | open: over the ceiling on the slower machines (signoff/pending ci_budget, cycle_cost) |
+| C-4 the model cannot see OTA1's slewing | a settling term from the extracted integrators' phase 2 response | none yet | open, not built (signoff/pending model_slew) |
+| C-5 the flip count would refuse valid figures | count only inside each figure's window; wakeup and powerdown print and withhold nothing | none yet | open, not built (signoff/pending latch_flip_count) |
+| C-6 the agreement row would get round the refusal | agreement.py fails on a missing or non-zero count | none yet | open, not built (signoff/pending latch_flip_count) |
+| C-7 no clean count over 40 records shows the rate CI needs | the step one notch below the largest clean value; one rerun at a quarter step on a flip; counts in the design notes | none yet | open, not built (signoff/pending latch_flip_count) |
+| C-8 the 100-minute ceiling does not close by itself | a budget line a step from measured factors against the named reference record | the design notes ("CI's time-out on a slower machine") give each CI run's psrr run times and total | open (signoff/pending ci_budget, cycle_cost) |
+| C-9 the planted flip would test one copy of the counter | one shared counting script with pytest cases in tests/cases/; no fault for it | none yet | open, not built (signoff/pending latch_flip_count) |
