@@ -1013,3 +1013,11 @@ CI (README).
   six records refused, the other 34 at 62.6 to 86.8 dB (integ1, integ2, bias and comparator extracted, clock
   generator schematic); 3 of 3 planted faults caught; integ1, integ2, bias, comp and clkgen SIGNOFF PASS;
   pytest 117 passed, 2 xfailed. Nothing was changed for it; the lever stays the cycle (cycle_cost).
+- The CI run of commit 713f051 (the documents of issue 23, the review rows, pending text and these notes; the
+  circuit of d7716ae) on a clean clone, 2026-12-26, on a machine about 1.5 times faster than that of the runs
+  above: exit 0 after 124.7 minutes (7,483 s), over the 100 that a stop asks. integ1_psrr runs 439 to 1,048 s
+  each (ss_hot sample 2: 690 s in its batch of eight); pulsdm.toml's rows 7,184 s, its faults 253 s; the
+  dc_track runs 996 to 1,628 s each. pulsdm.toml ended SIGNOFF OPEN on its pending integ1_psrr row alone: the
+  same six records refused, the other 34 at 62.6 to 86.8 dB (integ1, integ2, bias and comparator extracted,
+  clock generator schematic); 3 of 3 planted faults caught; integ1, integ2, bias, comp and clkgen SIGNOFF
+  PASS; pytest 117 passed, 2 xfailed. Nothing was changed for it; the lever stays the cycle (cycle_cost).

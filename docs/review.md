@@ -33,7 +33,7 @@ README's results table with the run that made them.
 | B-5 the run-time arithmetic did not give the budget | a cycle at most half of the main of 520e87a, side by side in batches of eight; CI within 75 minutes | where the time goes, by block and by edge, five attempts and the drawn leaves' cost in the design notes ("Cost of a clock cycle, second look", "third look", "fourth look"); the lean clock generator adopted (114 to 90 transistors), and the leaves' couplings under 0.1 fF folded to VSS (0.93 a cycle, converged, the same flip count over the 40 psrr records), with clkgen_check at the five corners, `make crossings` (docs/corners.md) and its convergence against reltol 1e-5 (L-1 bounds met); CI's wall time | missed: best figure 0.77 of that main in CPU time (0.85 in wall time) in a batch of eight, about 0.85 with the four leaves extracted, about 0.79 with their small couplings folded; CI of commit 6fdba81, every drawn leaf extracted in every bench, took 112.9 minutes on a clean clone (82.9 for 7c1b888, integ1 alone extracted); signoff/pending cycle_cost, ci_budget |
 | C-1 the supply-rejection row unmet as a run since the leaves were extracted | a maximum step in every whole-core deck, chosen by a count over the 40 records and shown converged | benches/integ1_psrr.sp with benches/psrr_post.py; the CI runs of fc96bf2 and d96306b on clean clones (extracted leaves, clock generator schematic) refused the same six records as that of d7716ae, their other 34 at 62.6 to 86.8 dB | open: no maximum step below 1 us is set yet (signoff/pending pulsdm:spec:integ1_psrr, latch_flip_count) |
 | C-2 a flip elsewhere changes a figure without a word | every whole-core deck prints latch_flips and gives no figure on one | none yet | open, not built (signoff/pending latch_flip_count) |
-| C-3 the budget cannot take the maximum step and the clock generator's extraction | a 100-minute ceiling on the machine that runs CI, named by its psrr run time; the 75-minute target listed | CI runs on clean clones: d7716ae 90.0 minutes (integ1_psrr runs 361 to 602 s); fc96bf2 264 minutes and d96306b 257.6 minutes (runs 1,042 to 1,798 s), both failed by signoff's 60-minute time-out on dc_track | open: over the ceiling on the slower machines (signoff/pending ci_budget, cycle_cost) |
+| C-3 the budget cannot take the maximum step and the clock generator's extraction | a 100-minute ceiling on the machine that runs CI, named by its psrr run time; the 75-minute target listed | CI runs on clean clones: d7716ae 90.0 minutes (integ1_psrr runs 361 to 602 s); fc96bf2 264 minutes and d96306b 257.6 minutes (runs 1,042 to 1,798 s), both failed by signoff's 60-minute time-out on dc_track; 713f051 124.7 minutes, exit 0 (runs 439 to 1,048 s) | open: over the ceiling on the slower machines (signoff/pending ci_budget, cycle_cost) |
 | C-4 the model cannot see OTA1's slewing | a settling term from the extracted integrators' phase 2 response | none yet | open, not built (signoff/pending model_slew) |
 | C-5 the flip count would refuse valid figures | count only inside each figure's window; wakeup and powerdown print and withhold nothing | none yet | open, not built (signoff/pending latch_flip_count) |
 | C-6 the agreement row would get round the refusal | agreement.py fails on a missing or non-zero count | none yet | open, not built (signoff/pending latch_flip_count) |
