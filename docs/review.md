@@ -2,8 +2,8 @@
 
 One line for each finding of the design review of the plan (DR-1 to DR-9, held before any circuit
 existed), of the second review of the plan (cases numbered R2-n), of the review of the first whole
-circuit (L-1 to L-8), of the review of the drawn-macro plan (B-1 to B-5), and of the review of the extracted leaves (C-1 to C-9), with the test or run that
-answers it and its state. "Met" means the named run shows it at the corners named; figures are in the
+circuit (L-1 to L-8), of the review of the drawn-macro plan (B-1 to B-5), and of the review of the
+extracted leaves (C-1 to C-9), with the test or run that answers it and its state. "Met" means the named run shows it at the corners named; figures are in the
 README's results table with the run that made them.
 
 | finding | what it asks | test or run | state |
